@@ -1,0 +1,5 @@
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+bench::setup
+bench::run_from_enable run2 "run2: enable at the 2 MHz setting, low range" 2e6 low \
+    {enable 0.2e-6 step 13.2e-6 stop 19.2e-6 window 3e-6}

@@ -1,0 +1,22 @@
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+set vc_low 1.7
+set vc_high 3.0
+set high {enable 0.2e-6 stop 4.2e-6 window 1.5e-6 step 2n}
+set low {enable 0.2e-6 stop 12.2e-6 window 5e-6 step 4n}
+
+bench::setup
+set amplitudes {}
+foreach {figure range vc timing} [list \
+        f_high_min_mhz high $vc_low $high \
+        f_high_max_mhz high $vc_high $high \
+        f_low_min_mhz low $vc_low $low \
+        f_low_max_mhz low $vc_high $low] {
+    lassign [bench::fixed_vc $figure $vc $range $timing] frequency smallest largest
+    bench::figure $figure [expr {$frequency / 1e6}]
+    bench::figure [string map {_mhz _amp_min_mv} $figure] [expr {$smallest * 1e3}]
+    bench::figure [string map {_mhz _amp_max_mv} $figure] [expr {$largest * 1e3}]
+    lappend amplitudes $smallest $largest
+}
+bench::figure amp_min_mv [expr {[tcl::mathfunc::min {*}$amplitudes] * 1e3}]
+bench::figure amp_max_mv [expr {[tcl::mathfunc::max {*}$amplitudes] * 1e3}]

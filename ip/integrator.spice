@@ -1,0 +1,28 @@
+.subckt integrator i q vc vg vcm ibias rng kick kickb vpre vdda vssa
+xin i x2 z2 q vcm ibias vdda vssa icfoa_n
+xr2a i g2a x2 vssa sg13_hv_nmos w=0.68u l=3u               $ 75% of r1
+xr2b i g2b x2 vssa sg13_hv_nmos w=0.9u l=3u                $ equal to r1, covers the losses with its gate under vdda - 0.4 V
+
+* c3 bank to ground
+xc3 z2 vssa cap_cmim w=36.5u l=36.5u                      $ 2 pF, equal to c1
+xc3a z2 za cap_cmim w=36.5u l=36.5u
+xc3b z2 zb cap_cmim w=36.5u l=36.5u
+xc3c z2 zc cap_cmim w=36.5u l=36.5u
+xs1 za rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2      $ grounded switch, 0.1 kOhm
+xs2 zb rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2
+xs3 zc rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2
+
+* kick presets q through z2 with r2 held off
+xk1 vpre kick z2 vssa sg13_hv_nmos w=4u l=0.45u
+xk2 vc kickb g2a vssa sg13_hv_nmos w=1u l=0.45u
+xk3 vc kick g2a vdda sg13_hv_pmos w=1u l=0.45u
+xk4 g2a kick vssa vssa sg13_hv_nmos w=1u l=0.45u
+xk5 vg kickb g2b vssa sg13_hv_nmos w=1u l=0.45u
+xk6 vg kick g2b vdda sg13_hv_pmos w=1u l=0.45u
+xk7 g2b kick vssa vssa sg13_hv_nmos w=1u l=0.45u
+
+* wire estimates
+cw1 x2 vssa 10f
+cw2 z2 vssa 15f
+cw3 q vssa 20f
+.ends
