@@ -83,7 +83,11 @@ check column_absent {
 }
 
 check rc_sine_file {
-    set wave [measure::read_wave [file join $::root tests cases rc_sine.txt]]
+    set folder [file join $::root build tests]
+    file mkdir $folder
+    file copy -force [file join $::root tests cases rc_sine.sp] $folder
+    exec sh -c "cd '$folder' && ngspice -b rc_sine.sp > rc_sine.log 2>&1"
+    set wave [measure::read_wave [file join $folder rc_sine.txt]]
     set t [measure::column $wave time]
     set vin [measure::column $wave in]
     set vout [measure::column $wave v(out)]

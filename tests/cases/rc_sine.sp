@@ -1,5 +1,5 @@
 rc lowpass driven by a 1 MHz sine
-* generated rc_sine.txt in this folder with ngspice -b rc_sine.sp
+* the rc_sine_file test runs this deck and reads rc_sine.txt
 vin in 0 sin(0.8 0.5 1meg)
 r1 in out 1k
 c1 out 0 100p
