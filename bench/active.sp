@@ -4,8 +4,8 @@ active: supply current running, high range, vc at its maximum
 .include $ROOT/ip/seq_cosim.spice
 .include $ROOT/ip/qosc.spice
 xdut vdda 0 vddd vc vref en rstn range clk outi outq ready timeout qosc
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 pwl(0 0 0.1u {vdd})
+vddd vddd 0 pwl(0 0 0.1u {vddd})
 vvc vcs 0 3.0
 rvc vcs vc 10k
 vvref vrefs 0 0.5
@@ -20,11 +20,11 @@ vclk clks 0 pulse(0 {vddd} 0 1n 1n 19n 40n)
 rclk clks clk 200
 cli outi 0 2p
 clq outq 0 2p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(outq)
-tran 1n 4u
+tran 1n 4u uic
 meas tran ia avg i(vdda) from=3u to=4u
 meas tran id avg i(vddd) from=3u to=4u
 meas tran qpp pp v(outq) from=3u to=4u

@@ -1,14 +1,11 @@
-pd: supply current powered down, clock running, and after a clock that stopped before enable fell
+pd: supply current powered down, after a clock that stopped before enable fell, then with the clock running
 .include $ROOT/ip/allpass.spice
 .include $ROOT/ip/integrator.spice
 .include $ROOT/ip/seq_cosim.spice
 .include $ROOT/ip/qosc.spice
-xa vdda 0 vddd vc vref 0 rstn range clk outia outqa readya timeouta qosc
-xb vddab 0 vdddb vc vref enb rstn range clkb outib outqb readyb timeoutb qosc
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vddab vddab 0 {vdd}
-vdddb vdddb 0 {vddd}
+xdut vdda 0 vddd vc vref en rstn range clk outi outq ready timeout qosc
+vdda vdda 0 pwl(0 0 0.1u {vdd})
+vddd vddd 0 pwl(0 0 0.1u {vddd})
 vvc vcs 0 3.0
 rvc vcs vc 10k
 vvref vrefs 0 0.5
@@ -17,28 +14,29 @@ vrst rsts 0 {vddd}
 rrst rsts rstn 200
 vrange ranges 0 {vddd}
 rrange ranges range 200
-vclk clks 0 pulse(0 {vddd} 0 1n 1n 19n 40n)
+vclka clks clkm pulse(0 {vddd} 0.15u 1n 1n 19n 40n 7)
+vclkb clkm 0 pulse(0 {vddd} 6u 1n 1n 19n 40n)
 rclk clks clk 200
-vclkb clkbs 0 pulse(0 {vddd} 0.1u 1n 1n 19n 40n 5)
-rclkb clkbs clkb 200
-venb enbs 0 pwl(0 0 0.05u 0 0.051u {vddd} 0.3u {vddd} 0.301u 0)
-renb enbs enb 200
-.option method=gear reltol=1e-4
+ven ens 0 pwl(0 0 0.12u 0 0.121u {vddd} 0.45u {vddd} 0.451u 0)
+ren ens en 200
+cli outi 0 2p
+clq outq 0 2p
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vddab) i(vdddb) v(xb.ena)
-tran 1n 1.5u
-meas tran ia avg i(vdda) from=1u to=1.5u
-meas tran id avg i(vddd) from=1u to=1.5u
-meas tran iab avg i(vddab) from=1u to=1.5u
-meas tran idb avg i(vdddb) from=1u to=1.5u
-meas tran enab_max max v(xb.ena) from=0.1u to=0.3u
-let clocked = -(ia + id) * 1e6
-let stopped = -(iab + idb) * 1e6
-let idd = max(clocked, stopped)
+save i(vdda) i(vddd) v(xdut.ena)
+tran 1n 10u uic
+meas tran ena_on max v(xdut.ena) from=0.3u to=0.45u
+meas tran ia_stopped avg i(vdda) from=5.5u to=6u
+meas tran id_stopped avg i(vddd) from=5.5u to=6u
+meas tran ia_running avg i(vdda) from=9.5u to=10u
+meas tran id_running avg i(vddd) from=9.5u to=10u
+let stopped = -(ia_stopped + id_stopped) * 1e6
+let running = -(ia_running + id_running) * 1e6
+let idd = max(stopped, running)
 echo "idd_ua = $&idd"
-echo "clock_running_ua = $&clocked"
 echo "clock_stopped_ua = $&stopped"
-echo "enabled_before_v = $&enab_max"
+echo "clock_running_ua = $&running"
+echo "ena_before_v = $&ena_on"
 .endc
 .end

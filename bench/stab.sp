@@ -1,10 +1,10 @@
 stab: closed-loop responses of both icfoas with their loop loads
-xp yp xp zp wp vcm ib1 vdda 0 icfoa_p
+xp yp xp zp wp vcm ib1 vdda 0 vdda 0 icfoa_p
 xr1 yp vc xp 0 sg13_hv_nmos w=0.9u l=3u
 xc1 yp vq cap_cmim w=36.5u l=36.5u
 vzp zp 0 dc 0.8 ac 0
 cwp wp 0 0.3p
-xn yn xn zn wn vcm ib2 vdda 0 icfoa_n
+xn yn xn zn wn vcm ib2 vdda 0 vdda 0 icfoa_n
 xr2a yn vc xn 0 sg13_hv_nmos w=0.68u l=3u
 xr2b yn vg xn 0 sg13_hv_nmos w=0.9u l=3u
 vyn yn 0 dc 0.8 ac 0
@@ -25,6 +25,19 @@ vg vg 0 2.2
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+alter vq dc 0.8
+dc vyn 0.3 1.3 0.05
+let sumerr = 1e3*abs(v(xn)+v(yn)-1.6)
+let ix = i(vyn)
+let iz = i(vzn)
+let big = abs(ix) gt 10u
+let ratio = 100*big*abs(-iz/(ix+1e-12)-1)
+let e_sum = vecmax(sumerr)
+let e_ratio = vecmax(ratio)
+echo "dc_sum_err_n_mv = $&e_sum"
+echo "iz_ix_err_n_pct = $&e_ratio"
+set d1 = "$&e_sum"
+set d2 = "$&e_ratio"
 alter vq ac 1
 ac dec 50 1e5 2e9
 let hp = v(xp)/v(yp)
@@ -72,5 +85,7 @@ echo "peak_z_to_w_p_db = $p3"
 echo "peak_z_to_w_n_db = $p4"
 echo "xy_err_8mhz_pct = $&xyerr"
 echo "w2_zout_ohm = $&zout_w2"
+echo "dc_sum_err_mv = $d1"
+echo "iz_ix_err_pct = $d2"
 .endc
 .end

@@ -12,11 +12,16 @@ foreach {figure range vc timing} [list \
         f_high_max_mhz high $vc_high $high \
         f_low_min_mhz low $vc_low $low \
         f_low_max_mhz low $vc_high $low] {
-    lassign [bench::fixed_vc $figure $vc $range $timing] frequency smallest largest
+    lassign [bench::fixed_vc $figure $vc $range $timing] frequency smallest largest ready
     bench::figure $figure [expr {$frequency / 1e6}]
     bench::figure [string map {_mhz _amp_min_mv} $figure] [expr {$smallest * 1e3}]
     bench::figure [string map {_mhz _amp_max_mv} $figure] [expr {$largest * 1e3}]
     lappend amplitudes $smallest $largest
+    if {$ready ne ""} {
+        bench::figure [string map {_mhz _ready_us} $figure] [expr {$ready * 1e6}]
+    } else {
+        puts stderr "$figure: READY did not rise"
+    }
 }
 bench::figure amp_min_mv [expr {[tcl::mathfunc::min {*}$amplitudes] * 1e3}]
 bench::figure amp_max_mv [expr {[tcl::mathfunc::max {*}$amplitudes] * 1e3}]

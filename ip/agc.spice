@@ -15,9 +15,9 @@ xm5 da da vdda vdda sg13_hv_pmos w=2u l=2u
 xm6 vg da vdda vdda sg13_hv_pmos w=2u l=2u
 
 * loop filter, zero and ripple pole
-xrz vg vf vssa rhigh w=0.5u l=200u                        $ 320 kOhm zero for 0.8 damping
+xrz vg vf vssa rhigh w=0.5u l=400u                        $ 640 kOhm zero, damps the envelope
 xcf vf vssa cap_cmim w=42u l=42u                          $ 2.6 pF integrator, crossover near f0/30
-xcp vg vssa cap_cmim w=8u l=8u                            $ 0.1 pF ripple pole
+xcp vg vssa cap_cmim w=11u l=11u                          $ 0.2 pF ripple pole
 xcfa vf fa cap_cmim w=72u l=72u                           $ low range adds three times each
 xcpa vg pa cap_cmim w=14u l=14u
 xs1 fa rng vssa vssa sg13_hv_nmos w=4u l=0.45u

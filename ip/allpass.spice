@@ -1,5 +1,5 @@
-.subckt allpass q i z1 vc vcm ibias rng rngb kick vdda vssa
-xap y1 x1 z1 i vcm ibias vdda vssa icfoa_p
+.subckt allpass q i z1 vc vcm ibias ena enab rng rngb kick vdda vssa
+xap y1 x1 z1 i vcm ibias ena enab vdda vssa icfoa_p
 xr1 y1 vc x1 vssa sg13_hv_nmos w=0.9u l=3u                $ 14 MHz at vc = 3.0 V, vov 0.75 V at 8 MHz
 
 * c1 and c2, high range units always in

@@ -1,4 +1,4 @@
-.subckt icfoa_p y x z w vcm ibias vdda vssa
+.subckt icfoa_p y x z w vcm ibias ena enab vdda vssa
 
 * bias
 xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference, long for matching
@@ -14,6 +14,14 @@ xmb9 vcn pb vdda vdda sg13_hv_pmos w=12u l=2u
 xmb10 vcn vcn vssa vssa sg13_hv_nmos w=1u l=2u            $ cascode gate 0.25 V above the output device's vgs
 xmb11 vcp ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb12 vcp vcp vdda vdda sg13_hv_pmos w=1u l=1u
+
+* power-down clamps
+xpd1 gp ena vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpd2 hp ena vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpd3 pb ena vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpd4 gn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpd5 hn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpd6 ibias enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * x loop, followers average x and y against a vcm replica
 xm1 sx pb vdda vdda sg13_hv_pmos w=12u l=2u               $ 10 uA follower loads

@@ -1,7 +1,7 @@
-.subckt integrator i q vc vg vcm ibias rng kick kickb vpre vdda vssa
-xin i x2 z2 q vcm ibias vdda vssa icfoa_n
-xr2a i g2a x2 vssa sg13_hv_nmos w=0.68u l=3u               $ 75% of r1
-xr2b i g2b x2 vssa sg13_hv_nmos w=0.9u l=3u                $ equal to r1, covers the losses with its gate under vdda - 0.4 V
+.subckt integrator i q vc vg vcm ibias ena enab rng kick kickb vpre vdda vssa
+xin i x2 z2 q vcm ibias ena enab vdda vssa icfoa_n
+xr2a i g2a x2 vssa sg13_hv_nmos w=1u l=3u                  $ 1.1 r1, since oscillation needs g2 = g1 (c2 + cz1) / c2
+xr2b i g2b x2 vssa sg13_hv_nmos w=0.45u l=3u               $ half of r1 for the losses and the start-up excess
 
 * c3 bank to ground
 xc3 z2 vssa cap_cmim w=36.5u l=36.5u                      $ 2 pF, equal to c1

@@ -1,4 +1,4 @@
-.subckt pinbuf in out ibias vdda vssa
+.subckt pinbuf in out ibias ena enab vdda vssa
 
 * bias
 xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference
@@ -10,6 +10,12 @@ xmb5 vbn2 vbn2 na vssa sg13_hv_nmos w=2u l=0.5u
 xmb6 vbp2 ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb7 pa pa vdda vdda sg13_hv_pmos w=15u l=0.5u
 xmb8 vbp2 vbp2 pa vdda sg13_hv_pmos w=6u l=0.5u
+
+* power-down clamps
+xpd1 hp ena vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpd2 pb ena vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpd3 hn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpd4 ibias enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * input pair and class-ab branch
 xm1 tw pb vdda vdda sg13_hv_pmos w=12u l=2u               $ 10 uA tail

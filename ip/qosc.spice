@@ -12,8 +12,8 @@ xlqsign qsign qsign_d vddd vssa lvldn
 xbias ena enab vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda vssa bias
 
 * oscillator core
-xap q i z1 vc vcm ib1 rng rngb kick vdda vssa allpass
-xint i q vc vg vcm ib2 rng kick kickb vpre vdda vssa integrator
+xap q i z1 vc vcm ib1 ena enab rng rngb kick vdda vssa allpass
+xint i q vc vg vcm ib2 ena enab rng kick kickb vpre vdda vssa integrator
 xservo q vcm z1 ib8 ena vdda vssa servo
 
 * amplitude loop
@@ -22,8 +22,8 @@ xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 vdda vssa vg vpre agc
 xagood vsum vhi vlo q vcm ib7 ena enab vdda vssa agood qsign agood
 
 * pin buffers
-xbufi i outi ib3 vdda vssa pinbuf
-xbufq q outq ib4 vdda vssa pinbuf
+xbufi i outi ib3 ena enab vdda vssa pinbuf
+xbufq q outq ib4 ena enab vdda vssa pinbuf
 
 * wire estimates
 cw1 q vssa 30f

@@ -58,7 +58,7 @@ proc bench::ngspice {file} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach pattern {{*Error:*} {*error:*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses*}} {
+    foreach pattern {{*Error:*} {*error:*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses*} {*mismatched XSPICE*} {*redefinition of .subckt*}} {
         if {[string match $pattern $text]} {
             error "ngspice reported a failure in [file tail $log]: [lindex [lsearch -inline -glob [split $text \n] $pattern] 0]"
         }
@@ -76,10 +76,10 @@ proc bench::loop_frequency {range vc} {
         lassign {2.5e5 1e7 vdd 0} start stop rng rngb
     }
     set body "
-xap q i z1 vc vcm ib1 rng rngb 0 vdda 0 allpass
+xap q i z1 vc vcm ib1 vdda 0 rng rngb 0 vdda 0 allpass
 rz1 z1 vcm 1g
-xin i2 q2 vc vg vcm ib2 rng 0 vdda vcm vdda 0 integrator
-ei i2 iac q2 vcm -0.01
+xin i2 q2 vc vg vcm ib2 vdda 0 rng 0 vdda vcm vdda 0 integrator
+ei i2 iac q2 vcm -1
 vac iac vcm dc 0 ac 1
 cq2 q2 0 1p
 ci i 0 0.3p
@@ -126,8 +126,8 @@ proc bench::whole {name title vc range stop extra {step 1n}} {
     set level [expr {$range eq "high" ? "{vddd}" : "0"}]
     set body "
 xdut vdda 0 vddd vc vref en rstn range clk outi outq ready timeout qosc
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 pwl(0 0 0.1u {vdd})
+vddd vddd 0 pwl(0 0 0.1u {vddd})
 vvc vcs 0 $vc
 rvc vcs vc 10k
 rvref vrefs vref 2k
@@ -141,13 +141,13 @@ rclk clks clk 200
 cli outi 0 2p
 clq outq 0 2p
 $extra
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) v(xdut.ena) i(vdda) i(vddd)
-tran $step $stop
+tran $step $stop uic
 wrdata [file join $dir $name.txt] v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) i(vddd)
 .endc"
     set file [deck $name $title $body]
@@ -238,16 +238,23 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
 
     set after [slice $wave [expr {$step - $window}] $stop]
     set envelope [measure::envelope [measure::column $after time] [measure::column $after v(outq)] $frequency]
-    set start [lindex $envelope 0 1]
-    set peak $start
-    foreach point $envelope {
-        lassign $point when amplitude
-        if {$when > $step && $amplitude > $peak} {
-            set peak $amplitude
+    set start {}
+    set smooth {}
+    for {set k 3} {$k < [llength $envelope]} {incr k} {
+        set when [lindex $envelope $k 0]
+        set mean [expr {[tcl::mathop::+ {*}[lmap p [lrange $envelope $k-3 $k] {lindex $p 1}]] / 4.0}]
+        if {$when < $step} {
+            lappend start $mean
+        } else {
+            lappend smooth $mean
         }
     }
-    set tail [lrange $envelope end-7 end]
-    set final [expr {[tcl::mathop::+ {*}[lmap p $tail {lindex $p 1}]] / [llength $tail]}]
+    if {[llength $start] == 0 || [llength $smooth] < 8} {
+        error "too few periods around the vref step"
+    }
+    set start [lindex $start end]
+    set peak [tcl::mathfunc::max {*}$smooth]
+    set final [lindex $smooth end]
     if {$final - $start <= 0} {
         error "the amplitude did not rise after the vref step ($start V to $final V)"
     }
@@ -269,5 +276,10 @@ proc bench::fixed_vc {name vc range timing} {
             lappend amplitudes [lindex $point 1]
         }
     }
-    return [list $frequency [tcl::mathfunc::min {*}$amplitudes] [tcl::mathfunc::max {*}$amplitudes]]
+    set vddd [lindex [measure::column $wave v(en)] end]
+    set ready [rise_time $wave v(ready) [expr {$vddd / 2}] $enable]
+    if {$ready ne ""} {
+        set ready [expr {$ready - $enable}]
+    }
+    return [list $frequency [tcl::mathfunc::min {*}$amplitudes] [tcl::mathfunc::max {*}$amplitudes] $ready]
 }

@@ -1,0 +1,48 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor cut was built, with its cause and the fix that went in. Figures are schematic, tt, from the development runs named.
+
+X loop built as a differential-difference pair
+----------------------------------------------
+The first ICFOA used the planned PMOS differential-difference amplifier, one pair on X against VCM and one on Y against VCM. In a DC sweep of Y from 0.3 V to 1.3 V, X stopped following 0.15 V from VCM. Each pair sees the full 0.5 V swing and switches completely, after which the sum of the two pairs carries no information. The pairs were replaced by matched PMOS source followers on X, Y and VCM, whose sources are averaged by two 200 kOhm poly resistors with equal 96 fF MIM capacitors across them. The NMOS pair then compares the average with the VCM replica and only sees the small loop error. The sweep error fell to under 10 mV over the whole range.
+
+X loop peaking
+--------------
+With Miller capacitors straight from X to the class-AB gates the Y-to-X response peaked by 19 dB. The mirror poles at 1 um and the X pole split too little. The mirrors went to 0.5 um, and each Miller capacitor got a 4 kOhm poly nulling resistor. The open loop now crosses at 154 MHz with 65 degrees of margin (X loaded by its MOS resistor and 30 fF).
+
+Z copy error
+------------
+At L = 0.5 um the Z pair copied the X current with a 7% error once X and Z sat 0.5 V apart. Both pairs were cascoded, which brings the ratio within 1% for Y up to 1.1 V. It still reaches 7% at the bottom of the swing, where the NMOS cascode leaves saturation.
+
+ICFOA- crossing mirror offset
+-----------------------------
+The crossed mirrors of the ICFOA- gave 3 uA of Z offset, since their diodes sat at a different drain voltage from their outputs. A wide-swing cascode on the diode side of each mirror cut it to 0.25 uA.
+
+Integrator phase lead
+---------------------
+The Z copy of an ICFOA carries the whole output-pair current, including the current into the Miller capacitors and junctions at X. In the integrator that current is in phase with I, so Q led by 6 degrees and the loop needed almost twice R1's conductance in R2 to keep oscillating. A 150 fF MIM capacitor from Y to the crossing mirror's diode injects the opposite current. The integrator's phase from I to Q, buffer included, is now 90.2 degrees at 8 MHz. The same loss had made the loop decay with R2b at 40% of R1, so R2b was raised to R1's size.
+
+Servo and OTA polarities
+------------------------
+The servo first drove Q's mean to the rail. A current into Z1 raises Q's mean, because C1 V_C1 + C2 (V_Z1 - V_Q) is the conserved quantity, and the servo inputs were swapped to match. The amplitude OTA, both preset amplifiers and the Q preset divider weights had the same kind of slip and were corrected one by one in the loop bench.
+
+Kick against the integrator
+---------------------------
+While C1 and C2 are shorted, I equals Q, and R2 drives Z2 with a negative resistance of about -10 kOhm. The two-stage preset amplifier oscillated against it. R2a's and R2b's gates are now pulled to VSSA during kick, so Z2 only holds C3, and the Q preset is a single-stage OTA that is stable into C3 of either range.
+
+Preset amplifier start
+----------------------
+The preset amplifiers were first powered by switching their PMOS bias gate. That gate, 1.5 pF of devices fed by 10 uA, took about 135 ns of the 160 ns kick to settle. Series switches now sit in the drains of the bias devices, so the current starts within a few ns.
+
+Rectifier offset
+----------------
+Each rectifier side compares its pair current with a 10 uA sink. Channel-length modulation makes the PMOS tails a few percent stronger than the sinks, so every side leaks a small excess. With a one-channel replica the sum read 36% high. The replica now has two channels, which carry the same offsets, each weighted 2/pi. A 5% trim of their degeneration covers the current lost near the zero crossings. The sum equals the replica within 2.3% at tt, ss_cold and ff_hot for an amplitude of 0.5 V.
+
+Operating point of the whole circuit
+------------------------------------
+With EN low most nodes float, and ngspice's operating point failed at 1e-3 relative tolerance. It fell back to a transient operating point that took 25 s and sometimes failed too. The whole-circuit benches now start from zero with uic, ramp both supplies over 0.1 us and raise EN afterwards, as a real power-up does.
+
+Vc search
+---------
+The open-loop AC search puts the loop's zero-phase point at the target. The oscillation at 0.5 V amplitude runs 7% to 16% lower, because the MOS resistors' average conductance over the swing is below the small-signal value at VCM.
