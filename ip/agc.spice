@@ -5,28 +5,28 @@ xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference
 xmb1 pb ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb2 pb pb vdda vdda sg13_hv_pmos w=12u l=2u
 
-* error ota, degenerated for 0.45 uS
-xm1 s1 ibias vssa vssa sg13_hv_nmos w=0.4u l=2u           $ 1 uA tails
-xm2 s2 ibias vssa vssa sg13_hv_nmos w=0.4u l=2u
-xrs s1 s2 vssa rhigh w=0.5u l=300u                        $ 1 MOhm sets the loop gain
+* error ota, degenerated for 0.9 uS
+xm1 s1 ibias vssa vssa sg13_hv_nmos w=0.4u l=8u           $ 0.25 uA tails cap the drive at 0.2 V on vg
+xm2 s2 ibias vssa vssa sg13_hv_nmos w=0.4u l=8u
+xrs s1 s2 vssa rhigh w=0.5u l=300u                        $ 1 MOhm, amplitude loop crossover near 1 MHz at 8 MHz
 xm3 da vrep s1 vssa sg13_hv_nmos w=4u l=1u
 xm4 vg vsum s2 vssa sg13_hv_nmos w=4u l=1u
 xm5 da da vdda vdda sg13_hv_pmos w=2u l=2u
 xm6 vg da vdda vdda sg13_hv_pmos w=2u l=2u
 
 * loop filter, zero and ripple pole
-xrz vg vf vssa rhigh w=0.5u l=400u                        $ 640 kOhm zero, damps the envelope
-xcf vf vssa cap_cmim w=42u l=42u                          $ 2.6 pF integrator, crossover near f0/30
-xcp vg vssa cap_cmim w=11u l=11u                          $ 0.2 pF ripple pole
-xcfa vf fa cap_cmim w=72u l=72u                           $ low range adds three times each
-xcpa vg pa cap_cmim w=14u l=14u
+xrz vg vf vssa rhigh w=0.5u l=244u                        $ 390 kOhm proportional path
+xcf vf vssa cap_cmim w=32.7u l=32.7u                      $ 1.6 pF, integral zero at a quarter of the crossover
+xcp vg vssa cap_cmim w=8.2u l=8.2u                        $ 0.1 pF, ripple pole at four times the crossover
+xcfa vf fa cap_cmim w=56.6u l=56.6u                       $ low range: 4x, as the crossover falls 4x by itself
+xcpa vg pa cap_cmim w=14.1u l=14.1u
 xs1 fa rng vssa vssa sg13_hv_nmos w=4u l=0.45u
 xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
-* r2b gate preset, 0.92 vc through a follower
+* filter preset, 0.85 vc through a follower
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
-xrd1 dt tap vssa rhigh w=0.5u l=50u                       $ 0.16 MOhm over 1.84 MOhm
-xrd2 tap vssa vssa rhigh w=0.5u l=575u
+xrd1 dt tap vssa rhigh w=0.5u l=94u                       $ 0.85 vc, below balance so that the amplitude rises from under its target
+xrd2 tap vssa vssa rhigh w=0.5u l=531u
 xm11 t1s pb vdda vdda sg13_hv_pmos w=48u l=2u ng=2        $ 40 uA, fast start of the follower
 xm10 t1s kickb t1 vdda sg13_hv_pmos w=4u l=0.45u          $ preset amplifiers draw current only during kick
 xm12 t1 t1 vssa vssa sg13_hv_nmos w=16u l=2u
@@ -38,7 +38,6 @@ xm17 gb ga vdda vdda sg13_hv_pmos w=8u l=1u
 xm18 gout gb vdda vdda sg13_hv_pmos w=40u l=0.5u ng=4     $ sources 0.3 mA into the filter during kick
 xm19 gout t1 vssa vssa sg13_hv_nmos w=24u l=2u ng=2   $ 60 uA, discharges the filter from an earlier run
 xcg gb gout cap_cmim w=10u l=10u
-xkg1 gout kick vg vssa sg13_hv_nmos w=4u l=0.45u
 xkg2 gout kick vf vssa sg13_hv_nmos w=8u l=0.45u
 
 * q preset, vcm + vref/sqrt(2) through a gain of 1.707

@@ -1,6 +1,6 @@
 .subckt integrator i q vc vg vcm ibias ena enab rng kick kickb vpre vdda vssa
 xin i x2 z2 q vcm ibias ena enab vdda vssa icfoa_n
-xr2a i g2a x2 vssa sg13_hv_nmos w=1u l=3u                  $ 1.1 r1, since oscillation needs g2 = g1 (c2 + cz1) / c2
+xr2a i g2a x2 vssa sg13_hv_nmos w=1.5u l=3u                $ 1.65 r1, the loop needs g2 = g1 (c2 + cz1) / c2 and the losses
 xr2b i g2b x2 vssa sg13_hv_nmos w=0.45u l=3u               $ half of r1 for the losses and the start-up excess
 
 * c3 bank to ground

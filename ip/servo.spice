@@ -4,9 +4,9 @@
 xrf q qf vssa rhigh w=0.5u l=120u                         $ 400 kOhm and 0.5 pF, 0.8 MHz pole
 xcf qf vssa cap_cmim w=18u l=18u
 
-* bias, 0.4 uA tail
+* bias, 1 uA tail
 xm1 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u
-xm2 pb ibias vssa vssa sg13_hv_nmos w=0.4u l=8u           $ 0.4 uA into the pmos reference
+xm2 pb ibias vssa vssa sg13_hv_nmos w=0.4u l=2u           $ 1 uA, recentres q at 0.7 V/us after a clipped start
 xm3 pb pb vdda vdda sg13_hv_pmos w=2u l=2u
 xm4 ts pb vdda vdda sg13_hv_pmos w=2u l=2u
 
