@@ -2,7 +2,7 @@ CONFIG ?= signoff/qosc.toml
 BENCH ?= run8
 CORNER ?= tt
 
-.PHONY: all build test bench main signoff pending clean
+.PHONY: all build test bench main signoff pending clean r1open
 
 all: build test
 
@@ -29,3 +29,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# run8 with the allpass's R1 left open, in a patched copy; outside CI
+r1open: build
+	rm -rf build/r1open && mkdir -p build/r1open
+	git ls-files | tar -cf - -T - | tar -xf - -C build/r1open
+	mkdir -p build/r1open/build/rtl && cp build/rtl/qosc_seq.vvp build/r1open/build/rtl/
+	cd build/r1open && patch -p1 < tests/faults/r1_open.patch
+	cd build/r1open && signoff sim bench/outside.toml r1_open --corner tt

@@ -27,6 +27,14 @@ Servo and OTA polarities
 ------------------------
 The servo first drove Q's mean to the rail. A current into Z1 raises Q's mean, because C1 V_C1 + C2 (V_Z1 - V_Q) is the conserved quantity, and the servo inputs were swapped to match. The amplitude OTA, both preset amplifiers and the Q preset divider weights had the same kind of slip and were corrected one by one in the loop bench.
 
+R2 share
+--------
+With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt(r - 1)) with a = C2/(C2 + Cz1), which asks for G2 = G1/a, about 1.4 G1 here, before any loss. An open-loop AC sweep of the whole loop at VC = 2.27 V found unit loop gain only with R2b's gate at 2.65 V when R2a was 1.1 R1 and R2b 0.5 R1. R2a is now 1.65 R1, which puts the balance near 0.85 VC on R2b's gate, and R2b stays at half of R1.
+
+Amplitude loop limit cycle
+--------------------------
+The first amplitude loops let the oscillation grow past the rails shortly after kick. Q's clipped half-cycles moved the charge of C1 and C2, Q's mean rose to 1.5 V, and the rectifier read that offset as amplitude. The loop then starved the oscillation until the servo, at 0.25 uA, had recentred Q, and the cycle repeated every 3 us. Three changes ended it: the filter is preset to 0.85 VC, below balance, so the amplitude rises from under its target; the OTA's 0.25 uA tails cap its pull on R2b's gate at about 0.2 V; and the servo's tail went to 1 uA, which recentres Q at 0.7 V/us while adding under 3% of C2's current at f0.
+
 Kick against the integrator
 ---------------------------
 While C1 and C2 are shorted, I equals Q, and R2 drives Z2 with a negative resistance of about -10 kOhm. The two-stage preset amplifier oscillated against it. R2a's and R2b's gates are now pulled to VSSA during kick, so Z2 only holds C3, and the Q preset is a single-stage OTA that is stable into C3 of either range.

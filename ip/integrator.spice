@@ -1,13 +1,13 @@
 .subckt integrator i q vc vg vcm ibias ena enab rng kick kickb vpre vdda vssa
 xin i x2 z2 q vcm ibias ena enab vdda vssa icfoa_n
-xr2a i g2a x2 vssa sg13_hv_nmos w=1.5u l=3u                $ 1.65 r1, the loop needs g2 = g1 (c2 + cz1) / c2 and the losses
-xr2b i g2b x2 vssa sg13_hv_nmos w=0.45u l=3u               $ half of r1 for the losses and the start-up excess
+xr2a i g2a x2 vssa sg13_hv_nmos w=0.8u l=3u                $ 0.9 r1, under the low range's need of about 1.1 r1
+xr2b i g2b x2 vssa sg13_hv_nmos w=0.9u l=3u                $ equal to r1, reaches 1.9 r1 in all for the high range's loss
 
 * c3 bank to ground
 xc3 z2 vssa cap_cmim w=36.5u l=36.5u                      $ 2 pF, equal to c1
-xc3a z2 za cap_cmim w=36.5u l=36.5u
-xc3b z2 zb cap_cmim w=36.5u l=36.5u
-xc3c z2 zc cap_cmim w=36.5u l=36.5u
+xc3a z2 za cap_cmim w=29.4u l=29.4u                       $ low range, equal to c1's units
+xc3b z2 zb cap_cmim w=29.4u l=29.4u
+xc3c z2 zc cap_cmim w=29.4u l=29.4u
 xs1 za rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2      $ grounded switch, 0.1 kOhm
 xs2 zb rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2
 xs3 zc rng vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2

@@ -178,6 +178,16 @@ proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# a figure whose measurement fails is left out, so that its row fails, and the others still print
+
+proc bench::try_figure {name script} {
+    if {[catch {uplevel 1 $script} value]} {
+        puts stderr "no $name: $value"
+        return
+    }
+    figure $name $value
+}
+
 proc bench::slice {wave from to} {
     set time [measure::column $wave time]
     set first [lsearch -sorted -real -bisect $time $from]
@@ -203,9 +213,9 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
     set vddd [lindex [measure::column $wave v(en)] end]
 
     set ready [rise_time $wave v(ready) [expr {$vddd / 2}] $enable]
-    if {$ready eq ""} {
+    if {$ready eq "" || $ready >= $step} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
-    } elseif {$ready < $step} {
+    } else {
         figure ready_us [expr {($ready - $enable) * 1e6}]
     }
     set timeout [rise_time $wave v(timeout) [expr {$vddd / 2}] $enable]
@@ -219,23 +229,28 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
     set frequency [measure::frequency $t $outq -from $from -to $step]
     figure freq_mhz [expr {$frequency / 1e6}]
 
-    set settle_i [measure::settling $t $outi $frequency $enable]
-    set settle_q [measure::settling $t $outq $frequency $enable]
-    figure settle_us [expr {max($settle_i, $settle_q) * 1e6}]
-    figure amp_i_mv [expr {[measure::amplitude $t $outi -from $from -to $step] * 1e3}]
-    figure amp_q_mv [expr {[measure::amplitude $t $outq -from $from -to $step] * 1e3}]
-    set thd_i [measure::thd $t $outi $frequency -from $from -to $step]
-    set thd_q [measure::thd $t $outq $frequency -from $from -to $step]
-    figure thd_pct [expr {max($thd_i, $thd_q)}]
-    figure iq_phase_error_deg [expr {abs([measure::iq_phase_error $t $outi $outq $frequency -from $from -to $step])}]
-
-    set kick_end [rise_time [dict create time $t v(x) [lmap v [measure::column $before v(xdut.kick)] {expr {-$v}}]] v(x) -1.5 $enable]
-    if {$kick_end ne ""} {
-        set period [expr {1.0 / $frequency}]
-        set mean [lindex [measure::fourier $t $outq $frequency 0 -from [expr {$kick_end + 0.5e-6 - $period}] -to [expr {$kick_end + 0.5e-6}]] 0 0]
-        figure q_mean_mv [expr {$mean * 1e3}]
+    try_figure settle_us {
+        expr {max([measure::settling $t $outi $frequency $enable], [measure::settling $t $outq $frequency $enable]) * 1e6}
     }
+    try_figure amp_i_mv {expr {[measure::amplitude $t $outi -from $from -to $step] * 1e3}}
+    try_figure amp_q_mv {expr {[measure::amplitude $t $outq -from $from -to $step] * 1e3}}
+    try_figure thd_pct {
+        expr {max([measure::thd $t $outi $frequency -from $from -to $step], [measure::thd $t $outq $frequency -from $from -to $step])}
+    }
+    try_figure iq_phase_error_deg {
+        expr {abs([measure::iq_phase_error $t $outi $outq $frequency -from $from -to $step])}
+    }
+    try_figure q_mean_mv {
+        set kick_end [rise_time [dict create time $t v(x) [lmap v [measure::column $before v(xdut.kick)] {expr {-$v}}]] v(x) -1.5 $enable]
+        set period [expr {1.0 / $frequency}]
+        expr {[lindex [measure::fourier $t $outq $frequency 0 -from [expr {$kick_end + 0.5e-6 - $period}] -to [expr {$kick_end + 0.5e-6}]] 0 0] * 1e3}
+    }
+    try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
+}
 
+# amplitude response to the vref step, from four-period means of the envelope of OUTQ
+
+proc bench::overshoot {wave frequency step stop window} {
     set after [slice $wave [expr {$step - $window}] $stop]
     set envelope [measure::envelope [measure::column $after time] [measure::column $after v(outq)] $frequency]
     set start {}
@@ -258,10 +273,8 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
     if {$final - $start <= 0} {
         error "the amplitude did not rise after the vref step ($start V to $final V)"
     }
-    figure agc_overshoot_pct [expr {max(0.0, ($peak - $final) / ($final - $start) * 100)}]
+    return [expr {max(0.0, ($peak - $final) / ($final - $start) * 100)}]
 }
-
-# free-running oscillation at a fixed vc, for the tuning range
 
 proc bench::fixed_vc {name vc range timing} {
     dict with timing {}
