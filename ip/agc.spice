@@ -18,17 +18,16 @@ xm6 vg da vdda vdda sg13_hv_pmos w=2u l=2u
 xrz vg vf vssa rhigh w=0.5u l=244u                        $ 390 kOhm proportional path
 xcf vf vssa cap_cmim w=32.7u l=32.7u                      $ 1.6 pF, integral zero at a quarter of the crossover
 xcp vg vssa cap_cmim w=8.2u l=8.2u                        $ 0.1 pF, ripple pole at four times the crossover
-xcfa vf fa cap_cmim w=56.6u l=56.6u                       $ low range, 4x to follow the crossover down with c3
-xcpa vg pa cap_cmim w=14.1u l=14.1u
-xs1 fa rng vssa vssa sg13_hv_nmos w=4u l=0.45u
+xcpa vg pa cap_cmim w=14.1u l=14.1u                       $ low range quadruples the ripple pole, the integrator stays for speed
 xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
-* filter preset through a follower, vc in the high range and 0.75 vc in the low range
+* filter preset through a follower, 0.95 vc in the high range and 0.75 vc in the low range
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
 xkd4 vc kickb dt vdda sg13_hv_pmos w=2u l=0.45u            $ passes vc up to 3.0 V
-xrd1 dt taplow vssa rhigh w=0.5u l=156u                   $ 2 MOhm string, its tap at 0.75 vc
-xrd2 taplow vssa vssa rhigh w=0.5u l=469u
-xst1 dt rng tap vdda sg13_hv_pmos w=1u l=0.45u           $ pmos selects, the taps sit at 1.5 V to 3.0 V
+xrd1 dt taphigh vssa rhigh w=0.5u l=31u                   $ 2 MOhm string, taps at 0.95 vc and 0.75 vc
+xrd2 taphigh taplow vssa rhigh w=0.5u l=125u
+xrd3 taplow vssa vssa rhigh w=0.5u l=469u
+xst1 taphigh rng tap vdda sg13_hv_pmos w=1u l=0.45u      $ pmos selects, the taps sit at 1.5 V to 3.0 V
 xst2 taplow rngb tap vdda sg13_hv_pmos w=1u l=0.45u
 xm11 t1s pb vdda vdda sg13_hv_pmos w=48u l=2u ng=2        $ 40 uA, fast start of the follower
 xm10 t1s kickb t1 vdda sg13_hv_pmos w=4u l=0.45u          $ preset amplifiers draw current only during kick

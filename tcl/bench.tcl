@@ -248,7 +248,8 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
     try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
 }
 
-# amplitude response to the vref step, from four-period means of the envelope of OUTQ
+# amplitude response to the vref step: four-period means of the envelope of OUTQ, the level before
+# the step and the final level each averaged over several periods
 
 proc bench::overshoot {wave frequency step stop window} {
     set after [slice $wave [expr {$step - $window}] $stop]
@@ -267,9 +268,10 @@ proc bench::overshoot {wave frequency step stop window} {
     if {[llength $start] == 0 || [llength $smooth] < 8} {
         error "too few periods around the vref step"
     }
-    set start [lindex $start end]
+    set start [expr {[tcl::mathop::+ {*}$start] / [llength $start]}]
     set peak [tcl::mathfunc::max {*}$smooth]
-    set final [lindex $smooth end]
+    set tail [lrange $smooth end-7 end]
+    set final [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
     if {$final - $start <= 0} {
         error "the amplitude did not rise after the vref step ($start V to $final V)"
     }
