@@ -33,7 +33,11 @@ With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt
 
 Amplitude loop limit cycle
 --------------------------
-The first amplitude loops let the oscillation grow past the rails shortly after kick. Q's clipped half-cycles moved the charge of C1 and C2, Q's mean rose to 1.5 V, and the rectifier read that offset as amplitude. The loop then starved the oscillation until the servo, at 0.25 uA, had recentred Q, and the cycle repeated every 3 us. Three changes ended it: the filter is preset to 0.85 VC, below balance, so the amplitude rises from under its target; the OTA's 0.25 uA tails cap its pull on R2b's gate at about 0.2 V; and the servo's tail went to 1 uA, which recentres Q at 0.7 V/us while adding under 3% of C2's current at f0.
+The first amplitude loops let the oscillation grow past the rails shortly after kick. Q's clipped half-cycles moved the charge of C1 and C2, Q's mean rose to 1.5 V, and the rectifier read that offset as amplitude. The loop then starved the oscillation until the servo, at 0.25 uA, had recentred Q, and the cycle repeated every 3 us. The OTA's tails were cut to 0.25 uA, which caps its pull on R2b's gate at about 0.2 V, and the servo's tail was raised to 1 uA, which recentres Q at 0.7 V/us and adds under 3% of C2's current at f0. The filter preset was then set per range (0.95 VC in the high range, 0.75 VC in the low range), since the balance point of R2b's gate differs between the ranges. At 8 MHz, tt, the loop now settles in 2.1 us (run8, development run). At VC = 3.0 V and in the low range it still does not settle: the envelope swings between 0.1 V and 1.3 V (tune and run2, development runs, tt). This is open.
+
+Range banks
+-----------
+Cz1 does not scale with the range, so four equal units per capacitor leave the low range with I 36% above Q and a frequency 28% below a quarter of the high range's. The low-range units are 1.3 pF for C1 and C3 and 0.69 pF for C2, which keeps the ratio rule for Cz1 near 0.2 pF and puts 2 MHz at VC = 2.45 V, close to the high range's 8 MHz at 2.27 V.
 
 Kick against the integrator
 ---------------------------

@@ -24,7 +24,7 @@ First review
      - Kick that presets Q to VCM + VREF and discharges only C2 leaves the loop centred 1 V above VCM.
      - serious
      - Kick shorts C1 and C2 and presets Q to VCM + VREF/sqrt(2). R2's gates are held off during kick so that the preset amplifier only drives C3.
-     - run8 and run2 settle_us and q_mean_mv (mean of OUTQ over the period ending 0.5 us after kick).
+     - run8 and run2 settle_us and q_mean_mv (mean of OUTQ over the period ending 0.5 us after kick). run8: settles in 2.1 us (tt) to 3.4 us (ss_cold), q_mean_mv 720 mV to 748 mV. run2 does not settle (open).
    * - 3
      - The sequencer's clocked flops draw 12 to 20 uA powered down, and a clock stopped before EN falls leaves the analog on.
      - serious
@@ -34,22 +34,22 @@ First review
      - A replica fed VREF as DC settles the loop at 785 mV.
      - serious
      - The replica weighs VREF by 4/pi, built as two rectifier channels each weighted 2/pi so that their offsets match those of I and Q.
-     - run8 and run2 amp_i_mv and amp_q_mv.
+     - run8 and run2 amp_i_mv and amp_q_mv. run8: 513 mV to 535 mV at every corner. run2: 0.97 V to 1.59 V, since the low range's loop does not hold (open).
    * - 5
      - R2a at 85% leaves R2b no room at the top of the range.
      - minor
      - R2a at 75% of R1. R2b is drawn equal to R1 rather than a quarter, since the loop's losses are larger than the plan assumed.
-     - tune at ss_cold (Vc = 3.0 V, high range) and run8 thd_pct at ss_cold.
+     - tune at ss_cold (Vc = 3.0 V, high range) and run8 thd_pct at ss_cold. Open: at VC = 3.0 V the amplitude swings from 0.27 V to 1.08 V at ss_cold and 2.76% THD at 8 MHz.
    * - 6
      - AGOOD on level alone rises during kick and stays up for a loop that rails.
      - serious
      - AGOOD is a 90% to 110% window behind a two-pole filter. READY needs AGOOD held for 32 cycles and two QSIGN rising edges seen since AGOOD rose, after kick.
-     - run8 with R1 opened (outside CI, see below).
+     - run8 with R1 opened (outside CI, see below): READY stays low, TIMEOUT at 20.48 us.
    * - 7
      - W2 drives the pin, C1 and C2, and a 100 Ohm follower lags 1.15 degrees.
      - serious
      - Matched pin buffers take the pin loads. The W2 impedance is checked into C1 and C2.
-     - stab w2_zout_ohm (119 Ohm at tt), run8 iq_phase_error_deg, active idd_ma.
+     - stab w2_zout_ohm (119 Ohm tt, 132 Ohm ss_cold, 127 Ohm ff_hot), run8 iq_phase_error_deg (1.04 deg worst), active idd_ma (1.39 mA, missed).
    * - 8
      - At ss, 100 C, 3.0 V the top of the high range falls near 9 MHz against the 10 MHz row.
      - serious, outside CI
@@ -59,12 +59,12 @@ First review
      - A 5% Y-to-X gain error gives 1.4% HD2.
      - serious
      - Aimed at 1%, reached 6.6% at 8 MHz (the X loop crosses at 154 MHz).
-     - stab xy_err_8mhz_pct at every corner, run8 and run2 thd_pct. Open: HD2 dominates the THD.
+     - stab xy_err_8mhz_pct at every corner (6.4% to 7.1%), run8 and run2 thd_pct (run8 2.8% to 5.5%). Open: HD2 dominates the THD.
    * - 10
      - Cz1 scales the allpass gain, so C1/C2 = 2 leaves I 5% to 7% low.
      - serious
      - C2 = 0.62 pF for C1 = 2 pF, from Cz1 = 0.25 pF as inferred from the I/Q ratio of the schematic loop.
-     - run8 and run2 amp_i_mv and amp_q_mv.
+     - run8 and run2 amp_i_mv and amp_q_mv (see case 4).
 
 Second review
 -------------
@@ -97,4 +97,12 @@ Second review
 Runs outside CI
 ---------------
 
-run8 with R1 opened has not been run yet. It is listed pending.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - case
+     - result
+   * - make r1open (run8's whole circuit at tt with the allpass's R1 left out by a patch to a copy)
+     - 6
+     - READY stayed low and TIMEOUT rose 20.48 us after EN, as required.

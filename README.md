@@ -45,7 +45,31 @@ This is the first transistor cut: every block exists as transistors and the whol
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic, from `signoff run signoff/qosc.toml` on this revision's development machine (8 cores, 11 minutes). tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
+
+| row | limit | tt | ss_cold | ff_hot | run | status |
+|---|---|---|---|---|---|---|
+| EN to READY, 8 MHz | at most 5 us | 3.52 us | 4.32 us | 3.68 us | run8 | met |
+| settling, 8 MHz | at most 3 us | 2.13 us | 3.39 us | 2.54 us | run8 | missed at ss_cold |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 516 / 513 mV | 535 / 515 mV | 520 / 528 mV | run8 | met |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.15 deg | 1.04 deg | 0.32 deg | run8 | met |
+| THD, 8 MHz | at most 2% | 3.83% | 2.76% | 5.50% | run8 | missed |
+| AGC overshoot, 5% VREF step | at most 25% | 110% | 157% | 70% | run8 | missed |
+| settling, 2 MHz | at most 10 us | none | none | none | run2 | missed: the low range's amplitude loop does not settle |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 967 / 1380 mV | 997 / 1199 mV | 1019 / 1592 mV | run2 | missed |
+| THD, 2 MHz | at most 2% | 23% | 32% | 18% | run2 | missed |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 3.37 MHz | 2.38 MHz | 4.02 MHz | tune | met |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | 5.83 MHz | 11.57 MHz | 12.49 MHz | tune | missed: no steady amplitude there |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.75 MHz | none | 0.83 MHz | tune | missed at ss_cold |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | 2.62 MHz | 3.02 MHz | 3.50 MHz | tune | missed at tt |
+| I/Q phase sigma, open loop | at most 1 deg | 0.24 deg (30 samples) | | | phase_ac | met |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.39 mA | | | active | missed |
+| powered down, CLK running | at most 2 uA | | | 0.85 uA | pd | met |
+| ICFOA peaking | at most 1 dB | 0.54 dB | 0.84 dB | 1.30 dB | stab | missed at ff_hot |
+| bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | met |
+| sequencer reset, unknown outputs | 0 | 0 | | | seq | met |
+
+The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the layout of the allpass, the planted faults and the crossings. A whole-circuit transient at 8 MHz (run8, 7.4 us with the Vc search) took 2.5 to 3 minutes on one thread. The whole sign-off took 11 minutes of wall time on 8 cores (67 minutes of processor time).
 
 ## Set-up and use
 
