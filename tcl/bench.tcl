@@ -25,6 +25,14 @@ proc bench::setup {} {
         puts $channel "osdi $file"
     }
     close $channel
+
+    # ngspice lower-cases the co-simulation path, so the compiled sequencer is copied in and named relatively
+    variable root
+    set vvp [file join $root build rtl qosc_seq.vvp]
+    if {![file isfile $vvp]} {
+        error "$vvp not built: run make build"
+    }
+    file copy -force $vvp [file join $dir qosc_seq.vvp]
 }
 
 # a deck with the corner, the cells and the levels above them
@@ -35,7 +43,7 @@ proc bench::deck {name title body} {
     set text "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     foreach level {allpass integrator seq_cosim qosc} {
         set channel [open [file join $root ip $level.spice] r]
-        append text [string map [list {$ROOT} $root] [read $channel]]
+        append text [string map [list {$ROOT/build/rtl/qosc_seq.vvp} ./qosc_seq.vvp] [read $channel]]
         close $channel
     }
     append text $body
@@ -52,7 +60,11 @@ proc bench::ngspice {file} {
     variable runs
     incr runs
     set log [file rootname $file].log
-    if {[catch {exec -ignorestderr ngspice -b $file > $log 2>@1} message]} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec -ignorestderr ngspice -b $file > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on [file tail $file]: $message (log [file tail $log])"
     }
     set channel [open $log r]
@@ -97,7 +109,7 @@ set num_threads=1
 ac dec 200 $start $stop
 let loop = v(i)/v(q)*v(q2)/v(i2)
 let ph = 180/pi*cph(loop)
-wrdata [file join $dir loop.txt] ph
+wrdata loop.txt ph
 .endc"
     set file [deck loop_$range "open loop at vc = $vc" $body]
     file delete [file join $dir loop.txt]
@@ -148,7 +160,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) v(xdut.ena) i(vdda) i(vddd)
 tran $step $stop uic
-wrdata [file join $dir $name.txt] v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) i(vddd)
+wrdata $name.txt v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) i(vddd)
 .endc"
     set file [deck $name $title $body]
     file delete [file join $dir $name.txt]
