@@ -58,3 +58,7 @@ With EN low most nodes float, and ngspice's operating point failed at 1e-3 relat
 Vc search
 ---------
 The open-loop AC search puts the loop's zero-phase point at the target. The oscillation at 0.5 V amplitude runs 7% to 16% lower, because the MOS resistors' average conductance over the swing is below the small-signal value at VCM.
+
+Co-simulation path
+------------------
+In a clean clone under a folder with capitals in its name, every command bench lost its sequencer. ngspice lower-cases the d_cosim argument, so the compiled sequencer was not found, and one tune run then hung instead of ending. The command benches now copy the compiled sequencer into their own run folder, run ngspice there and name it relatively, as signoff already does for plain decks.
