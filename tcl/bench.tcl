@@ -186,6 +186,17 @@ proc bench::rise_time {wave name level {after 0}} {
     return ""
 }
 
+# a logic output's rise through half of VDDD, in seconds after enable, or "" if it never rose
+
+proc bench::logic_rise {wave name enable} {
+    set vddd [lindex [measure::column $wave v(en)] end]
+    set time [rise_time $wave $name [expr {$vddd / 2}] $enable]
+    if {$time eq ""} {
+        return ""
+    }
+    return [expr {$time - $enable}]
+}
+
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -221,17 +232,13 @@ proc bench::run_from_enable {name title target range timing} {
     set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})
 vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
     set wave [whole $name $title $vc $range $stop $extra]
-    set time [measure::column $wave time]
-    set vddd [lindex [measure::column $wave v(en)] end]
-
-    set ready [rise_time $wave v(ready) [expr {$vddd / 2}] $enable]
-    if {$ready eq "" || $ready >= $step} {
+    set ready [logic_rise $wave v(ready) $enable]
+    if {$ready eq "" || $ready >= $step - $enable} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
     } else {
-        figure ready_us [expr {($ready - $enable) * 1e6}]
+        figure ready_us [expr {$ready * 1e6}]
     }
-    set timeout [rise_time $wave v(timeout) [expr {$vddd / 2}] $enable]
-    figure timeout_seen [expr {$timeout ne ""}]
+    figure timeout_seen [expr {[logic_rise $wave v(timeout) $enable] ne ""}]
 
     set before [slice $wave $enable $step]
     set t [measure::column $before time]
@@ -290,6 +297,8 @@ proc bench::overshoot {wave frequency step stop window} {
     return [expr {max(0.0, ($peak - $final) / ($final - $start) * 100)}]
 }
 
+# free-running oscillation at a fixed vc, for the tuning range
+
 proc bench::fixed_vc {name vc range timing} {
     dict with timing {}
     set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 0.5"
@@ -303,10 +312,6 @@ proc bench::fixed_vc {name vc range timing} {
             lappend amplitudes [lindex $point 1]
         }
     }
-    set vddd [lindex [measure::column $wave v(en)] end]
-    set ready [rise_time $wave v(ready) [expr {$vddd / 2}] $enable]
-    if {$ready ne ""} {
-        set ready [expr {$ready - $enable}]
-    }
+    set ready [logic_rise $wave v(ready) $enable]
     return [list $frequency [tcl::mathfunc::min {*}$amplitudes] [tcl::mathfunc::max {*}$amplitudes] $ready]
 }

@@ -69,7 +69,7 @@ All figures are schematic, from `signoff run signoff/qosc.toml` on this revision
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | met |
 | sequencer reset, unknown outputs | 0 | 0 | | | seq | met |
 
-The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the layout of the allpass, the planted faults and the crossings. A whole-circuit transient at 8 MHz (run8, 7.4 us with the Vc search) took 2.5 to 3 minutes on one thread. The whole sign-off took 11 minutes of wall time on 8 cores (67 minutes of processor time).
+The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the layout of the allpass, the planted faults and the crossings. A whole-circuit run at 8 MHz (run8: the Vc search and a 7.4 us transient) took 2.3 to 4.8 minutes on one thread in this revision's runs. The whole sign-off took 11 minutes of wall time on 8 cores (67 minutes of processor time).
 
 ## Set-up and use
 
