@@ -2,4 +2,5 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 bench::setup
 bench::run_from_enable run2 "run2: enable at the 2 MHz setting, low range" 2e6 low \
-    {enable 0.2e-6 step 12.2e-6 stop 15.7e-6 window 3e-6}
+    {enable 0.2e-6 step 12.2e-6 stop 15.7e-6 window 3e-6 tstep 2n} \
+    {enable 0.2e-6 stop 9.2e-6 window 3e-6 tstep 2n}

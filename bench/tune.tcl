@@ -2,16 +2,22 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 set vc_low 1.85
 set vc_high 3.0
-set high {enable 0.2e-6 stop 4.2e-6 window 1.5e-6 step 2n}
-set low {enable 0.2e-6 stop 12.2e-6 window 5e-6 step 4n}
+set high {enable 0.2e-6 step 4.2e-6 stop 7.2e-6 window 1.5e-6 tstep 2n}
+set low {enable 0.2e-6 step 12.2e-6 stop 22.2e-6 window 5e-6 tstep 4n}
+
+# a point's frequency counts only on a steady oscillation of the right size
+set smallest_allowed 0.45
+set largest_allowed 0.55
 
 bench::setup
 set amplitudes {}
+set overshoots {}
 foreach {figure range vc timing} [list \
         f_high_min_mhz high $vc_low $high \
         f_high_max_mhz high $vc_high $high \
         f_low_min_mhz low $vc_low $low \
         f_low_max_mhz low $vc_high $low] {
+    set point_name [string map {_mhz ""} $figure]
     if {[catch {bench::fixed_vc $figure $vc $range $timing} point]} {
         if {[string match ngspice* $point]} {
             error $point
@@ -19,20 +25,34 @@ foreach {figure range vc timing} [list \
         puts stderr "no $figure: $point"
         continue
     }
-    lassign $point frequency smallest largest ready
-    bench::figure $figure [expr {$frequency / 1e6}]
-    bench::figure [string map {_mhz _amp_min_mv} $figure] [expr {$smallest * 1e3}]
-    bench::figure [string map {_mhz _amp_max_mv} $figure] [expr {$largest * 1e3}]
-    lappend amplitudes $smallest $largest
+    dict with point {}
+    if {$amp_min >= $smallest_allowed && $amp_max <= $largest_allowed} {
+        bench::figure $figure [expr {$frequency / 1e6}]
+    } else {
+        puts stderr [format "no %s: %.4f MHz on an amplitude of %.0f to %.0f mV" \
+            $figure [expr {$frequency / 1e6}] [expr {$amp_min * 1e3}] [expr {$amp_max * 1e3}]]
+    }
+    bench::figure ${point_name}_amp_min_mv [expr {$amp_min * 1e3}]
+    bench::figure ${point_name}_amp_max_mv [expr {$amp_max * 1e3}]
+    lappend amplitudes $amp_min $amp_max
     if {$ready ne ""} {
-        bench::figure [string map {_mhz _ready_us} $figure] [expr {$ready * 1e6}]
+        bench::figure ${point_name}_ready_us [expr {$ready * 1e6}]
     } else {
         puts stderr "$figure: READY did not rise"
+    }
+    if {[dict exists $point overshoot]} {
+        bench::figure ${point_name}_overshoot_pct $overshoot
+        lappend overshoots $overshoot
     }
 }
 if {[llength $amplitudes] < 8} {
     puts stderr "amplitude extremes left out: a tuning point gave no oscillation"
-    exit 0
+} else {
+    bench::figure amp_min_mv [expr {[tcl::mathfunc::min {*}$amplitudes] * 1e3}]
+    bench::figure amp_max_mv [expr {[tcl::mathfunc::max {*}$amplitudes] * 1e3}]
 }
-bench::figure amp_min_mv [expr {[tcl::mathfunc::min {*}$amplitudes] * 1e3}]
-bench::figure amp_max_mv [expr {[tcl::mathfunc::max {*}$amplitudes] * 1e3}]
+if {[llength $overshoots] < 4} {
+    puts stderr "overshoot left out: a tuning point gave no step response"
+} else {
+    bench::figure agc_overshoot_pct [tcl::mathfunc::max {*}$overshoots]
+}

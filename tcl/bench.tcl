@@ -5,6 +5,10 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable dir
     variable runs 0
+
+    # pins, core nodes, the amplitude loop's r2b gate and filter node, logic and supplies
+    variable saved {v(outi) v(outq) v(xdut.i) v(xdut.q) v(xdut.vcm) v(xdut.vg) v(xdut.xagc.vf)
+        v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) i(vddd)}
 }
 
 # run folder and simulator set-up
@@ -135,6 +139,7 @@ proc bench::find_vc {target range} {
 
 proc bench::whole {name title vc range stop extra {step 1n}} {
     variable dir
+    variable saved
     set level [expr {$range eq "high" ? "{vddd}" : "0"}]
     set body "
 xdut vdda 0 vddd vc vref en rstn range clk outi outq ready timeout qosc
@@ -158,9 +163,9 @@ $extra
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) v(xdut.ena) i(vdda) i(vddd)
+save [join $saved]
 tran $step $stop uic
-wrdata $name.txt v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) i(vddd)
+wrdata $name.txt [join $saved]
 .endc"
     set file [deck $name $title $body]
     file delete [file join $dir $name.txt]
@@ -168,15 +173,15 @@ wrdata $name.txt v(outi) v(outq) v(ready) v(timeout) v(en) v(xdut.kick) i(vdda) 
     return [measure::read_wave [file join $dir $name.txt]]
 }
 
-# first time a vector rises through a level after a given time
+# first time a vector rises (or falls) through a level after a given time
 
-proc bench::rise_time {wave name level {after 0}} {
+proc bench::rise_time {wave name level {after 0} {sense 1}} {
     set time [measure::column $wave time]
     set values [measure::column $wave $name]
     set previous [lindex $values 0]
     for {set k 1} {$k < [llength $time]} {incr k} {
         set value [lindex $values $k]
-        if {[lindex $time $k] > $after && $previous < $level && $value >= $level} {
+        if {[lindex $time $k] > $after && $sense * ($previous - $level) < 0 && $sense * ($value - $level) >= 0} {
             set t0 [lindex $time [expr {$k - 1}]]
             set t1 [lindex $time $k]
             return [expr {$t0 + ($level - $previous) * ($t1 - $t0) / ($value - $previous)}]
@@ -195,6 +200,10 @@ proc bench::logic_rise {wave name enable} {
         return ""
     }
     return [expr {$time - $enable}]
+}
+
+proc bench::fall_time {wave name level {after 0}} {
+    rise_time $wave $name $level $after -1
 }
 
 proc bench::figure {name value} {
@@ -222,16 +231,63 @@ proc bench::slice {wave from to} {
     return $part
 }
 
+# vc for a target frequency: the open-loop ac phase gives the first guess and its slope, then
+# short runs from enable correct it on the oscillation itself, which the servo, the kick and the
+# large-signal conductance of the mos resistors all move
+
+proc bench::tune_vc {name target range timing {tries 3} {tolerance 0.004}} {
+    set vc [find_vc $target $range]
+    set step 0.05
+    set slope [expr {([loop_frequency $range [expr {$vc + $step}]] - $target) / $step}]
+    if {$slope <= 0} {
+        error "open-loop frequency does not rise with vc near $vc V"
+    }
+    set points {}
+    for {set k 1} {$k <= $tries} {incr k} {
+        if {[catch {fixed_vc ${name}_search$k $vc $range $timing} point]} {
+            if {[string match ngspice* $point]} {
+                error $point
+            }
+            puts stderr "search run $k at vc = $vc V gave no frequency: $point"
+            return $vc
+        }
+        set frequency [dict get $point frequency]
+        puts stderr [format "search run %d: vc = %.4f V, %.4f MHz" $k $vc [expr {$frequency / 1e6}]]
+        if {abs($frequency - $target) <= $tolerance * $target} {
+            return $vc
+        }
+        if {[llength $points] > 0} {
+            lassign [lindex $points end] vc_last f_last
+            if {$vc != $vc_last && ($frequency - $f_last) / ($vc - $vc_last) > 0} {
+                set slope [expr {($frequency - $f_last) / ($vc - $vc_last)}]
+            }
+        }
+        lappend points [list $vc $frequency]
+        set vc [expr {min(3.0, max(1.0, $vc + ($target - $frequency) / $slope))}]
+    }
+    return $vc
+}
+
+# radius of the core's i and q about vcm at one time
+
+proc bench::radius {wave when} {
+    set t [measure::column $wave time]
+    set vcm [measure::value_at $t [measure::column $wave v(xdut.vcm)] $when]
+    set i [expr {[measure::value_at $t [measure::column $wave v(xdut.i)] $when] - $vcm}]
+    set q [expr {[measure::value_at $t [measure::column $wave v(xdut.q)] $when] - $vcm}]
+    expr {hypot($i, $q)}
+}
+
 # enable, settle, then a 5% step of vref
 
-proc bench::run_from_enable {name title target range timing} {
+proc bench::run_from_enable {name title target range timing search} {
     dict with timing {}
-    set vc [find_vc $target $range]
+    set vc [tune_vc $name $target $range $search]
     figure vc_v $vc
 
     set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})
 vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
-    set wave [whole $name $title $vc $range $stop $extra]
+    set wave [whole $name $title $vc $range $stop $extra $tstep]
     set ready [logic_rise $wave v(ready) $enable]
     if {$ready eq "" || $ready >= $step - $enable} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
@@ -242,28 +298,62 @@ vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
 
     set before [slice $wave $enable $step]
     set t [measure::column $before time]
-    set outi [measure::column $before v(outi)]
-    set outq [measure::column $before v(outq)]
     set from [expr {$step - $window}]
+    set pins [list [measure::column $before v(outi)] [measure::column $before v(outq)]]
+    set core [list [measure::column $before v(xdut.i)] [measure::column $before v(xdut.q)]]
+    lassign $pins outi outq
     set frequency [measure::frequency $t $outq -from $from -to $step]
     figure freq_mhz [expr {$frequency / 1e6}]
+    set range_of_window [list -from $from -to $step]
 
     try_figure settle_us {
         expr {max([measure::settling $t $outi $frequency $enable], [measure::settling $t $outq $frequency $enable]) * 1e6}
     }
-    try_figure amp_i_mv {expr {[measure::amplitude $t $outi -from $from -to $step] * 1e3}}
-    try_figure amp_q_mv {expr {[measure::amplitude $t $outq -from $from -to $step] * 1e3}}
-    try_figure thd_pct {
-        expr {max([measure::thd $t $outi $frequency -from $from -to $step], [measure::thd $t $outq $frequency -from $from -to $step])}
+    try_figure amp_i_mv {expr {[measure::amplitude $t $outi {*}$range_of_window] * 1e3}}
+    try_figure amp_q_mv {expr {[measure::amplitude $t $outq {*}$range_of_window] * 1e3}}
+    foreach {suffix nodes} [list "" $pins _core $core] {
+        try_figure thd${suffix}_pct {
+            tcl::mathfunc::max {*}[lmap values $nodes {measure::thd $t $values $frequency {*}$range_of_window}]
+        }
+        foreach order {2 3} {
+            try_figure hd${order}${suffix}_pct {
+                tcl::mathfunc::max {*}[lmap values $nodes {measure::harmonic $t $values $frequency $order {*}$range_of_window}]
+            }
+        }
     }
     try_figure iq_phase_error_deg {
-        expr {abs([measure::iq_phase_error $t $outi $outq $frequency -from $from -to $step])}
+        expr {abs([measure::iq_phase_error $t $outi $outq $frequency {*}$range_of_window])}
     }
-    try_figure q_mean_mv {
-        set kick_end [rise_time [dict create time $t v(x) [lmap v [measure::column $before v(xdut.kick)] {expr {-$v}}]] v(x) -1.5 $enable]
+
+    # the kick's release and what the amplitude does after it
+    set kick_end [fall_time $wave v(xdut.kick) 1.5 $enable]
+    if {$kick_end eq ""} {
+        puts stderr "kick never ended"
+    } else {
         set period [expr {1.0 / $frequency}]
-        expr {[lindex [measure::fourier $t $outq $frequency 0 -from [expr {$kick_end + 0.5e-6 - $period}] -to [expr {$kick_end + 0.5e-6}]] 0 0] * 1e3}
+        figure kick_end_us [expr {($kick_end - $enable) * 1e6}]
+        try_figure radius_kick_mv {expr {[radius $wave [expr {$kick_end + 10e-9}]] * 1e3}}
+        try_figure amp_min_after_kick_mv {
+            set smallest {}
+            foreach values $pins {
+                foreach point [measure::envelope $t $values $frequency -from $kick_end] {
+                    lappend smallest [lindex $point 1]
+                }
+            }
+            expr {[tcl::mathfunc::min {*}$smallest] * 1e3}
+        }
+        try_figure q_mean_mv {
+            expr {[lindex [measure::fourier $t $outq $frequency 0 -from [expr {$kick_end + 0.5e-6 - $period}] -to [expr {$kick_end + 0.5e-6}]] 0 0] * 1e3}
+        }
     }
+
+    # r2b's gate at balance and its ripple
+    set gate [measure::column $before v(xdut.vg)]
+    lassign [measure::span $t $gate $from $step] first last
+    figure r2b_gate_v [measure::mean $t $gate $first $last]
+    set window_gate [lrange $gate $first $last]
+    figure r2b_ripple_mv [expr {([tcl::mathfunc::max {*}$window_gate] - [tcl::mathfunc::min {*}$window_gate]) * 1e3}]
+
     try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
 }
 
@@ -297,13 +387,23 @@ proc bench::overshoot {wave frequency step stop window} {
     return [expr {max(0.0, ($peak - $final) / ($final - $start) * 100)}]
 }
 
-# free-running oscillation at a fixed vc, for the tuning range
+# free-running oscillation at a fixed vc: frequency and per-period amplitude extremes of both
+# outputs in the window before the vref step (or before the end, with no step), ready, and the
+# amplitude's overshoot after the step
 
 proc bench::fixed_vc {name vc range timing} {
+    set step ""
     dict with timing {}
-    set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 0.5"
-    set wave [whole $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop $extra $step]
-    set part [slice $wave [expr {$stop - $window}] $stop]
+    if {$step eq ""} {
+        set level 0.5
+        set quiet $stop
+    } else {
+        set level "pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
+        set quiet $step
+    }
+    set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 $level"
+    set wave [whole $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop $extra $tstep]
+    set part [slice $wave [expr {$quiet - $window}] $quiet]
     set t [measure::column $part time]
     set frequency [measure::frequency $t [measure::column $part v(outq)]]
     set amplitudes {}
@@ -312,6 +412,14 @@ proc bench::fixed_vc {name vc range timing} {
             lappend amplitudes [lindex $point 1]
         }
     }
-    set ready [logic_rise $wave v(ready) $enable]
-    return [list $frequency [tcl::mathfunc::min {*}$amplitudes] [tcl::mathfunc::max {*}$amplitudes] $ready]
+    set result [dict create frequency $frequency amp_min [tcl::mathfunc::min {*}$amplitudes] \
+        amp_max [tcl::mathfunc::max {*}$amplitudes] ready [logic_rise $wave v(ready) $enable]]
+    if {$step ne ""} {
+        if {[catch {overshoot $wave $frequency $step $stop $window} value]} {
+            puts stderr "$name: no overshoot: $value"
+        } else {
+            dict set result overshoot $value
+        }
+    }
+    return $result
 }

@@ -251,6 +251,21 @@ proc measure::thd {times values f0 args} {
     expr {100.0 * sqrt($sum) / $fundamental}
 }
 
+# one harmonic in percent of the fundamental
+proc measure::harmonic {times values f0 order args} {
+    set opt [options $args {from "" to ""}]
+    if {![string is integer -strict $order] || $order < 2} {
+        error "harmonic order \"$order\" is not an integer of 2 or more"
+    }
+    set spectrum [fourier $times $values $f0 $order -from [dict get $opt from] -to [dict get $opt to]]
+    set fundamental [lindex $spectrum 1 0]
+    set largest [tcl::mathfunc::max {*}[lmap line $spectrum {lindex $line 0}]]
+    if {$fundamental <= 1e-9 * $largest} {
+        error "no fundamental at $f0 Hz"
+    }
+    expr {100.0 * [lindex $spectrum $order 0] / $fundamental}
+}
+
 # quadrature
 
 proc measure::iq_phase {times in_phase quadrature f0 args} {

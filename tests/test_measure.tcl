@@ -208,6 +208,37 @@ check thd_harmonic_range {
     assert_near [measure::thd $t $v 2e6 -harmonics 8] 5.0 0.02 "thd to h9"
 }
 
+# second and third harmonics apart, each against its own known share
+check harmonic_orders {
+    set lambda {t {
+        set x [expr {2 * $::pi * 8e6 * $t}]
+        expr {0.8 + 0.5 * sin($x) + 0.015 * sin(2 * $x + 0.5) + 0.02 * sin(3 * $x - 1.2)}
+    }}
+    lassign [signal 2e-6 0.5e-9 $lambda] t v
+    assert_near [measure::harmonic $t $v 8e6 2 -from 0.5e-6] 3.0 0.02 "hd2"
+    assert_near [measure::harmonic $t $v 8e6 3 -from 0.5e-6] 4.0 0.02 "hd3"
+    assert_near [measure::harmonic $t $v 8e6 4 -from 0.5e-6] 0.0 0.02 "hd4"
+}
+
+# a fundamental of half the amplitude doubles the share
+check harmonic_scale {
+    set lambda {t {
+        set x [expr {2 * $::pi * 2e6 * $t}]
+        expr {0.25 * cos($x) + 0.015 * cos(2 * $x)}
+    }}
+    lassign [signal 3e-6 0.25e-9 $lambda] t v
+    assert_near [measure::harmonic $t $v 2e6 2] 6.0 0.02 "hd2"
+}
+
+check harmonic_bad_input {
+    lassign [signal 1e-6 1e-9 {t {expr {sin(2 * $::pi * 8e6 * $t)}}}] t v
+    assert_error {measure::harmonic $t $v 8e6 1} "*order*"
+    assert_error {measure::harmonic $t $v 8e6 two} "*order*"
+    assert_error {measure::harmonic $t [lrange $v 1 end] 8e6 2} "*differ*"
+    lassign [signal 1e-6 1e-9 {t {expr {0.8}}}] t v
+    assert_error {measure::harmonic $t $v 8e6 2} "*fundamental*"
+}
+
 # quadrature
 
 proc quadrature {lag} {
