@@ -2,7 +2,7 @@ CONFIG ?= signoff/qosc.toml
 BENCH ?= run8
 CORNER ?= tt
 
-.PHONY: all build test bench main signoff pending clean r1open
+.PHONY: all build test bench main signoff pending clean r1open crossings
 
 all: build test
 
@@ -37,3 +37,12 @@ r1open: build
 	mkdir -p build/r1open/build/rtl && cp build/rtl/qosc_seq.vvp build/r1open/build/rtl/
 	cd build/r1open && patch -p1 < tests/faults/r1_open.patch
 	cd build/r1open && signoff sim bench/outside.toml r1_open --corner tt
+
+# each block's shortest bench at the crossings, every corner of a bench at once; outside CI
+CROSSING_BENCHES ?= stab startup rect phase_ac run8 tune
+
+crossings: build
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log || exit 1; \
+	done

@@ -3,25 +3,31 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set vc_low 1.85
 set vc_high 3.0
 set high {enable 0.2e-6 step 4.2e-6 stop 7.2e-6 window 1.5e-6 tstep 2n}
-set low {enable 0.2e-6 step 12.2e-6 stop 22.2e-6 window 5e-6 tstep 4n}
+set low {enable 0.2e-6 step 12.2e-6 stop 26.2e-6 window 5e-6 tstep 4n}
 
 # a point's frequency counts only on a steady oscillation of the right size
 set smallest_allowed 0.45
 set largest_allowed 0.55
 
 bench::setup
+set points [list \
+    f_high_min_mhz high $vc_low $high \
+    f_high_max_mhz high $vc_high $high \
+    f_low_min_mhz low $vc_low $low \
+    f_low_max_mhz low $vc_high $low]
+
+# the four points run at once, one thread each
+set decks {}
+foreach {figure range vc timing} $points {
+    lappend decks [bench::fixed_vc_deck $figure $vc $range $timing]
+}
+bench::ngspice {*}$decks
+
 set amplitudes {}
 set overshoots {}
-foreach {figure range vc timing} [list \
-        f_high_min_mhz high $vc_low $high \
-        f_high_max_mhz high $vc_high $high \
-        f_low_min_mhz low $vc_low $low \
-        f_low_max_mhz low $vc_high $low] {
+foreach {figure range vc timing} $points {
     set point_name [string map {_mhz ""} $figure]
-    if {[catch {bench::fixed_vc $figure $vc $range $timing} point]} {
-        if {[string match ngspice* $point]} {
-            error $point
-        }
+    if {[catch {bench::fixed_vc_result $figure $timing} point]} {
         puts stderr "no $figure: $point"
         continue
     }

@@ -59,27 +59,43 @@ proc bench::deck {name title body} {
     return $file
 }
 
-proc bench::ngspice {file} {
+# one or more decks, each in its own single-threaded ngspice process, all at once
+
+proc bench::ngspice {args} {
     variable dir
     variable runs
-    incr runs
-    set log [file rootname $file].log
     set here [pwd]
     cd $dir
-    set failed [catch {exec -ignorestderr ngspice -b $file > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on [file tail $file]: $message (log [file tail $log])"
+    set channels {}
+    foreach file $args {
+        incr runs
+        lappend channels [open "|ngspice -b [list $file] > [list [file rootname $file].log] 2>@1" w]
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{*Error:*} {*error:*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses*} {*mismatched XSPICE*} {*redefinition of .subckt*}} {
-        if {[string match $pattern $text]} {
-            error "ngspice reported a failure in [file tail $log]: [lindex [lsearch -inline -glob [split $text \n] $pattern] 0]"
+    set failures {}
+    foreach channel $channels file $args {
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on [file tail $file]: $message (log [file tail [file rootname $file]].log)"
         }
     }
-    return $text
+    cd $here
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+
+    set texts {}
+    foreach file $args {
+        set log [file rootname $file].log
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        foreach pattern {{*Error:*} {*error:*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses*} {*mismatched XSPICE*} {*redefinition of .subckt*}} {
+            if {[string match $pattern $text]} {
+                error "ngspice reported a failure in [file tail $log]: [lindex [lsearch -inline -glob [split $text \n] $pattern] 0]"
+            }
+        }
+        lappend texts $text
+    }
+    return $texts
 }
 
 # open-loop phase of allpass and integrator, for the vc search
@@ -137,7 +153,7 @@ proc bench::find_vc {target range} {
 
 # whole circuit from enable
 
-proc bench::whole {name title vc range stop extra {step 1n}} {
+proc bench::whole_deck {name title vc range stop extra {step 1n}} {
     variable dir
     variable saved
     set level [expr {$range eq "high" ? "{vddd}" : "0"}]
@@ -169,7 +185,12 @@ wrdata $name.txt [join $saved]
 .endc"
     set file [deck $name $title $body]
     file delete [file join $dir $name.txt]
-    ngspice $file
+    return $file
+}
+
+proc bench::whole {name title vc range stop extra {step 1n}} {
+    variable dir
+    ngspice [whole_deck $name $title $vc $range $stop $extra $step]
     return [measure::read_wave [file join $dir $name.txt]]
 }
 
@@ -391,18 +412,24 @@ proc bench::overshoot {wave frequency step stop window} {
 # outputs in the window before the vref step (or before the end, with no step), ready, and the
 # amplitude's overshoot after the step
 
-proc bench::fixed_vc {name vc range timing} {
+proc bench::fixed_vc_deck {name vc range timing} {
     set step ""
     dict with timing {}
     if {$step eq ""} {
         set level 0.5
-        set quiet $stop
     } else {
         set level "pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
-        set quiet $step
     }
     set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 $level"
-    set wave [whole $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop $extra $tstep]
+    whole_deck $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop $extra $tstep
+}
+
+proc bench::fixed_vc_result {name timing} {
+    variable dir
+    set step ""
+    dict with timing {}
+    set quiet [expr {$step eq "" ? $stop : $step}]
+    set wave [measure::read_wave [file join $dir $name.txt]]
     set part [slice $wave [expr {$quiet - $window}] $quiet]
     set t [measure::column $part time]
     set frequency [measure::frequency $t [measure::column $part v(outq)]]
@@ -422,4 +449,9 @@ proc bench::fixed_vc {name vc range timing} {
         }
     }
     return $result
+}
+
+proc bench::fixed_vc {name vc range timing} {
+    ngspice [fixed_vc_deck $name $vc $range $timing]
+    fixed_vc_result $name $timing
 }
