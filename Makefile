@@ -37,3 +37,17 @@ r1open: build
 	mkdir -p build/r1open/build/rtl && cp build/rtl/qosc_seq.vvp build/r1open/build/rtl/
 	cd build/r1open && patch -p1 < tests/faults/r1_open.patch
 	cd build/r1open && signoff sim bench/outside.toml r1_open --corner tt
+
+.PHONY: layout rules
+
+# the drawn allpass and the project's own rule counts on it
+layout: build/layout/allpass.gds
+
+build/layout/allpass.gds: layout/allpass.tcl layout/resistor_marks.py ip/allpass.spice ip/icfoa_p.spice
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/allpass.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || (grep -i -B2 -A2 error build/layout/magic.log; exit 1)
+
+rules: layout
+	tclsh tcl/rules.tcl build/layout/allpass.gds

@@ -1,0 +1,488 @@
+set root [pwd]
+set output [file join $root build layout allpass.gds]
+
+# placement order along the device row, devices split for a common centroid
+set order {
+    xr1
+    xm15.1 xm17.1 xm17.2 xm15.2
+    xm35.1 xm37.1 xm37.2 xm35.2
+    xm16.1 xm18.1 xm18.2 xm16.2
+    xm36.1 xm38.1 xm38.2 xm36.2
+    xrz1
+    xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
+    xm8.1 xm9.1 xm9.2 xm8.2
+}
+set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
+
+# row pitch and routing grid, um
+set gap 3.0
+set track 0.8
+set column 0.6
+set wire 0.3
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# via of the given kind centred on x y, with metal pads of w by h on both sides
+proc via {kind x y {w 0.3} {h 0.3}} {
+    set layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach layer [dict get $layers $kind] {
+        rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    }
+    rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# netlists
+
+proc read_spice {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        regsub {\$.*} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set subckts [dict create]
+    foreach line $lines {
+        set words [string tolower $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                dict set subckts $name ports [lrange $words 2 end]
+                dict set subckts $name elements {}
+            }
+            .ends {}
+            x* {
+                dict with subckts $name {lappend elements $words}
+            }
+        }
+    }
+    return $subckts
+}
+
+proc value {text} {
+    if {![regexp {^([0-9.eE+-]+)(u|n|p|f|m)?$} $text -> number unit]} {
+        error "cannot read value $text"
+    }
+    set scale [dict get {u 1.0 n 1e-3 {} 1e6 m 1e3 p 1e-6 f 1e-9} $unit]
+    return [expr {$number * $scale}]
+}
+
+proc flatten {subckts name prefix mapping} {
+    set devices {}
+    set ports [dict get $subckts $name ports]
+    foreach element [dict get $subckts $name elements] {
+        set params [dict create]
+        set words {}
+        foreach word $element {
+            if {[regexp {^(\w+)=(.*)$} $word -> key text]} {
+                dict set params $key $text
+            } else {
+                lappend words $word
+            }
+        }
+        set model [lindex $words end]
+        set nets {}
+        foreach net [lrange $words 1 end-1] {
+            if {[dict exists $mapping $net]} {
+                lappend nets [dict get $mapping $net]
+            } elseif {[lsearch $ports $net] >= 0} {
+                error "port $net of $name has no mapping"
+            } else {
+                lappend nets $prefix$net
+            }
+        }
+        set instance $prefix[lindex $words 0]
+        if {[dict exists $subckts $model]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] net $nets {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flatten $subckts $model $instance/ $inner]
+        } else {
+            lappend devices [dict create name $instance model $model nets $nets params $params]
+        }
+    }
+    return $devices
+}
+
+set subckts [dict merge [read_spice [file join $root ip icfoa_p.spice]] [read_spice [file join $root ip allpass.spice]]]
+set identity [dict create]
+foreach port [dict get $subckts allpass ports] {
+    dict set identity $port $port
+}
+set devices [flatten $subckts allpass "" $identity]
+
+# instances: the devices split as the table asks, in row order
+
+set pieces [dict create]
+foreach device $devices {
+    set name [dict get $device name]
+    set short [lindex [split $name /] end]
+    set parts [expr {[dict exists $split $short] ? [dict get $split $short] : 1}]
+    for {set k 1} {$k <= $parts} {incr k} {
+        dict set pieces [expr {$parts > 1 ? "$short.$k" : $short}] [list $device $parts]
+    }
+}
+set row {}
+set caps {}
+foreach piece $order {
+    if {![dict exists $pieces $piece]} {
+        error "placement order names $piece, which is not in the netlist"
+    }
+}
+foreach piece [concat $order [dict keys $pieces]] {
+    if {[lsearch $row $piece] >= 0 || [lsearch $caps $piece] >= 0} {
+        continue
+    }
+    if {[dict get [lindex [dict get $pieces $piece] 0] model] eq "cap_cmim"} {
+        lappend caps $piece
+    } else {
+        lappend row $piece
+    }
+}
+
+# device generation, returns the child's ports in its own frame and its bbox
+
+proc child_ports {instance} {
+    set child [instance list celldef $instance]
+    load $child
+    select top cell
+    set bbox [box values]
+    set ports [dict create]
+    set i [port first]
+    while {$i != -1} {
+        findlabel [port $i name]
+        set spot [box values]
+        dict set ports [port $i name] [list [lindex $spot 0] [lindex $spot 1]]
+        set i [port $i next]
+    }
+    load allpass
+    return [list $bbox $ports]
+}
+
+proc place {instance kind x y arguments} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$kind $instance {*}$arguments
+    select cell $instance
+    set outer [box values]
+    lassign [child_ports $instance] bbox ports
+    set dx [expr {[lindex $outer 0] - [lindex $bbox 0]}]
+    set dy [expr {[lindex $outer 1] - [lindex $bbox 1]}]
+    set moved [dict create]
+    dict for {name spot} $ports {
+        dict set moved $name [list [expr {[lindex $spot 0] + $dx}] [expr {[lindex $spot 1] + $dy}]]
+    }
+    select clear
+    return [list $outer $moved]
+}
+
+# terminals: net, column x, start y, direction (1 up, -1 down)
+set terminals {}
+set columns {}
+
+proc terminal {net x y direction} {
+    lappend ::terminals [list $net [snap $x] [snap $y] $direction]
+    lappend ::columns [snap $x]
+}
+
+proc label_xy {ports name} {
+    return [dict get $ports $name]
+}
+
+# mos: gates strapped on metal1 at the top pads, drains on metal2 below, sources on metal3 below that
+proc draw_mos {piece device parts x} {
+    global gap
+    set params [dict get $device params]
+    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set w [value [dict get $params w]]
+    set l [value [dict get $params l]]
+    if {$parts > 1} {
+        set w [expr {$w / $parts}]
+        if {$ng % $parts == 0} {
+            set ng [expr {$ng / $parts}]
+        }
+    }
+    set finger [expr {$w / $ng}]
+    lassign [dict get $device nets] drain gate source bulk
+    set kind [dict get $device model]
+
+    lassign [place $piece $kind $x 3.0 [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0]] outer ports
+    set stripes {}
+    if {$ng == 1} {
+        lappend stripes [lindex [label_xy $ports D] 0] [lindex [label_xy $ports S] 0]
+        set gates [list [label_xy $ports G]]
+    } else {
+        set first [lindex [label_xy $ports D0] 0]
+        set pitch [expr {[lindex [label_xy $ports S1] 0] - $first}]
+        for {set k 0} {$k <= $ng} {incr k} {
+            lappend stripes [expr {$first + $k * $pitch}]
+        }
+        set gates {}
+        for {set k 0} {$k < $ng} {incr k} {
+            lappend gates [label_xy $ports G$k]
+        }
+    }
+    lassign [label_xy $ports B] centre ring_bottom
+    set middle [lindex [label_xy $ports [expr {$ng == 1 ? "D" : "D0"}]] 1]
+    set ring_left [expr {[lindex $stripes 0] - 0.51}]
+    set ring_right [expr {[lindex $stripes end] + 0.51}]
+    set y_drain [expr {$ring_bottom - 0.7}]
+    set y_source [expr {$ring_bottom - 1.4}]
+    set x_source [expr {$ring_left - 0.6}]
+    set x_gate [expr {$ring_right + 0.6}]
+    set x_drain [expr {$x_gate + 0.6}]
+
+    # gate strap and its exit to the right
+    set gate_y [lindex $gates 0 1]
+    foreach y [list $gate_y [expr {2 * $middle - $gate_y}]] {
+        rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
+    }
+    set gate_x [lindex $gates end 0]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.11}]
+    rect metal2 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$x_gate + 0.15}] [expr {$gate_y + 0.11}]
+    rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+    via via2 $x_gate $gate_y 0.3 0.5
+    terminal $gate $x_gate $gate_y 1
+
+    # drains and sources
+    set k 0
+    foreach stripe $stripes {
+        if {$k % 2 == 0} {
+            via via1 $stripe $middle 0.26 0.6
+            rect metal2 [expr {$stripe - 0.13}] [expr {$y_drain - 0.15}] [expr {$stripe + 0.13}] $middle
+        } else {
+            via via1 $stripe $middle 0.26 0.6
+            via via2 $stripe $middle 0.26 0.6
+            rect metal3 [expr {$stripe - 0.13}] [expr {$y_source - 0.15}] [expr {$stripe + 0.13}] $middle
+        }
+        incr k
+    }
+    rect metal2 [expr {[lindex $stripes 0] - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.15}] [expr {$y_drain + 0.15}]
+    via via2 $x_drain $y_drain 0.3 0.5
+    terminal $drain $x_drain $y_drain 1
+    rect metal3 [expr {$x_source - 0.15}] [expr {$y_source - 0.15}] [expr {[lindex $stripes [expr {$ng % 2 ? $ng : $ng - 1}]] + 0.13}] [expr {$y_source + 0.15}]
+    terminal $source $x_source $y_source 1
+
+    # body from the guard ring
+    via via1 $ring_left $middle 0.3 0.6
+    via via2 $ring_left $middle 0.3 0.6
+    terminal $bulk $ring_left $middle 1
+
+    return [expr {max([lindex $outer 2], $x_drain + 0.3) + $gap}]
+}
+
+# poly resistor: both heads leave to the right on metal2
+proc draw_resistor {piece device x} {
+    global gap
+    set params [dict get $device params]
+    set w [value [dict get $params w]]
+    set l [value [dict get $params l]]
+    lassign [dict get $device nets] head tail bulk
+    lassign [place $piece [dict get $device model] $x 3.0 [list w $w l $l bar 0 vias 0]] outer ports
+    lassign [label_xy $ports B] centre ring_bottom
+    set ring_left [expr {$centre - $w / 2 - 0.56}]
+    set ring_right [expr {$centre + $w / 2 + 0.56}]
+    set x_head [expr {$ring_right + 0.6}]
+    set x_tail [expr {$x_head + 0.6}]
+    foreach {name net x_exit} [list R1 $head $x_head R2 $tail $x_tail] {
+        lassign [label_xy $ports $name] px py
+        rect metal1 [expr {$px - 0.15}] [expr {$py - 0.13}] [expr {$px + 0.15}] [expr {$py + 0.13}]
+        rect metal2 [expr {$px - 0.15}] [expr {$py - 0.13}] [expr {$x_exit + 0.15}] [expr {$py + 0.13}]
+        rect via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        via via2 $x_exit $py 0.3 0.5
+        terminal $net $x_exit $py 1
+    }
+    set middle [expr {([lindex $outer 1] + [lindex $outer 3]) / 2}]
+    via via1 $ring_left $middle 0.3 0.6
+    via via2 $ring_left $middle 0.3 0.6
+    terminal $bulk $ring_left $middle 1
+    return [expr {max([lindex $outer 2], $x_tail + 0.3) + $gap}]
+}
+
+# mim capacitor: bottom plate and top plate each drop to a column below the cap
+proc plan_cap {piece device x} {
+    set params [dict get $device params]
+    set w [value [dict get $params w]]
+    set l [value [dict get $params l]]
+    set plate [expr {$w + 1.2}]
+    set x_bottom [free_column [expr {$x + 1.0}]]
+    lappend ::columns $x_bottom
+    set x_top [free_column [expr {$x + $plate - 1.7}] -0.3]
+    lappend ::columns $x_top
+    return [list $piece $device $x $w $l $x_bottom $x_top]
+}
+
+proc draw_cap {plan y} {
+    lassign $plan piece device x w l x_bottom x_top
+    lassign [dict get $device nets] top bottom
+    lassign [place $piece cap_cmim $x $y [list w $w l $l]] outer ports
+    set y1 [lindex $outer 1]
+
+    rect metal5 [expr {$x_bottom - 0.25}] [expr {$y1 - 1.5}] [expr {$x_bottom + 0.25}] [expr {$y1 + 0.1}]
+    via via4 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
+    via via3 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
+    lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]] -1]
+
+    rect metal6 [expr {$x_top - 0.82}] [expr {$y1 - 4.0}] [expr {$x_top + 0.82}] [expr {$y1 + 1.5}]
+    rect metal5 [expr {$x_top - 0.5}] [expr {$y1 - 4.0}] [expr {$x_top + 0.5}] [expr {$y1 - 2.4}]
+    rect via5 [expr {$x_top - 0.31}] [expr {$y1 - 3.02}] [expr {$x_top + 0.31}] [expr {$y1 - 2.4}]
+    via via4 $x_top [expr {$y1 - 3.7}] 0.3 0.5
+    via via3 $x_top [expr {$y1 - 3.7}] 0.3 0.5
+    lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]] -1]
+}
+
+proc free_column {x {step 0.3}} {
+    global columns
+    for {set k 0} {$k < 200} {incr k} {
+        set clear 1
+        foreach used $columns {
+            if {abs($used - $x) < 0.6} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [snap $x]
+        }
+        set x [expr {$x + $step}]
+    }
+    error "no free column near $x"
+}
+
+# draw
+
+load allpass
+box 0 0 0 0
+
+set x 0.0
+foreach piece $row {
+    lassign [dict get $pieces $piece] device parts
+    switch -- [dict get $device model] {
+        sg13_hv_nmos - sg13_hv_pmos {set x [draw_mos $piece $device $parts $x]}
+        rppd - rhigh {set x [draw_resistor $piece $device $x]}
+        default {error "no drawing for [dict get $device model]"}
+    }
+}
+select top cell
+set row_top [lindex [box values] 3]
+
+# capacitor row above the channel, split where a plate would pass the generator's 30 um
+set plans {}
+set x 0.0
+foreach piece $caps {
+    lassign [dict get $pieces $piece] device
+    set w [value [dict get $device params w]]
+    set l [value [dict get $device params l]]
+    set units [expr {int(ceil($w * $l / 900.0 - 1e-9))}]
+    set side [expr {$units > 1 ? round(sqrt($w * $l / $units) * 100) / 100.0 : 0}]
+    for {set k 1} {$k <= $units} {incr k} {
+        set unit $device
+        if {$units > 1} {
+            dict set unit params w ${side}u
+            dict set unit params l ${side}u
+        }
+        set plan [plan_cap [expr {$units > 1 ? "$piece.$k" : $piece}] $unit $x]
+        lappend plans $plan
+        set x [expr {$x + $side + 1.2 + 3.0}]
+        if {$units == 1} {
+            set x [expr {$x + $w}]
+        }
+    }
+}
+
+# channel: one metal4 trunk a net, packed left to right
+set spans [dict create]
+foreach terminal $terminals {
+    lassign $terminal net x
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+foreach plan $plans {
+    lassign $plan piece device x w l x_bottom x_top
+    lassign [dict get $device nets] top bottom
+    foreach net [list $bottom $top] column [list $x_bottom $x_top] {
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $column)}] [expr {max($high, $column)}]]
+        } else {
+            dict set spans $net [list $column $column]
+        }
+    }
+}
+set ports [dict get $subckts allpass ports]
+foreach port $ports {
+    if {![dict exists $spans $port]} {
+        error "port $port reaches no device"
+    }
+}
+
+set tracks {}
+set lanes [dict create]
+foreach net [lsort -command {apply {{a b} {
+    expr {[lindex [dict get $::spans $a] 0] < [lindex [dict get $::spans $b] 0] ? -1 : 1}
+}}} [dict keys $spans]] {
+    lassign [dict get $spans $net] low high
+    set lane -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {[lindex $tracks $k] + 1.0 < $low} {
+            set lane $k
+            break
+        }
+    }
+    if {$lane < 0} {
+        set lane [llength $tracks]
+        lappend tracks 0
+    }
+    lset tracks $lane [expr {max($high, $low + 1.0)}]
+    dict set lanes $net $lane
+}
+set channel [expr {$row_top + 1.5}]
+set cap_y [expr {$channel + [llength $tracks] * $track + 6.0}]
+foreach plan $plans {
+    draw_cap $plan $cap_y
+}
+
+# trunks, columns and port labels
+foreach net [dict keys $spans] {
+    lassign [dict get $spans $net] low high
+    set high [expr {max($high, $low + 1.0)}]
+    set y [expr {$channel + [dict get $lanes $net] * $track}]
+    rect metal4 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    if {[lsearch $ports $net] >= 0} {
+        box [snap [expr {$low - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$low + 0.15}]]um [snap [expr {$y + 0.15}]]um
+        label $net c metal4
+        port make
+    }
+}
+foreach terminal $terminals {
+    lassign $terminal net x y0 direction
+    set y [expr {$channel + [dict get $lanes $net] * $track}]
+    rect metal3 [expr {$x - 0.15}] [expr {min($y, $y0) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $y0) + 0.15}]
+    via via3 $x $y 0.3 0.3
+}
+
+file mkdir [file dirname $output]
+select top cell
+gds write $output
+exec $::env(PYTHON_EXE) [file join $root layout resistor_marks.py] $output
+quit -noprompt
