@@ -1,24 +1,40 @@
 set root [pwd]
 set output [file join $root build layout allpass.gds]
 
-# placement order along the device row, devices split for a common centroid
-set order {
-    xr1
+# device row, left to right: bias, the x loop's amplifier, the output pairs, the w buffer, the x and
+# z cascodes, the kick switches, r1 and the followers, then the range switches; pairs that must
+# match are split into common-centroid quads, and devices not named here follow in netlist order
+set row_order {
+    xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
+    xm7 xm8.1 xm9.1 xm9.2 xm8.2 xm10 xm11 xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4 xrz1
     xm15.1 xm17.1 xm17.2 xm15.2
-    xm35.1 xm37.1 xm37.2 xm35.2
     xm16.1 xm18.1 xm18.2 xm16.2
+    xpd2 xpd5 xm21 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm22 xm23
+    xm35.1 xm37.1 xm37.2 xm35.2
     xm36.1 xm38.1 xm38.2 xm36.2
-    xrz1
+    xk2 xk1 xr1
     xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
-    xm8.1 xm9.1 xm9.2 xm8.2
+    xm1 xm2 xm3 xra1 xra2
+    xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xsn4 xsp4 xsn5 xsp5 xsn6 xsp6
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
 
-# row pitch and routing grid, um
-set gap 3.0
+# capacitor row: c2 units in the middle of the bank with c1 on both sides, a grounded dummy at each
+# edge; plates over the generator's 30 um are split into equal halves
+set cap_order {
+    dummy xc1a xc1.1 xc1b xc2a xc2 xc2b xc2c xc1c xc1.2 dummy
+}
+
+# the c2 units sit above the z cascodes to keep z1 short
+set cap_anchor {xc2a xc2 xc2b xc2c}
+set row_anchor {xm37.1 xm37.2 xm38.1 xm38.2 xk2}
+
+# nets that get a lane with an empty lane on each side
+set quiet {x1 z1 y1}
+
+# spacing and routing grid, um
+set gap 1.5
 set track 0.8
-set column 0.6
-set wire 0.3
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -128,26 +144,42 @@ foreach port [dict get $subckts allpass ports] {
 }
 set devices [flatten $subckts allpass "" $identity]
 
-# instances: the devices split as the table asks, in row order
+# pieces: devices split for a common centroid, capacitors split to the generator's size
 
 set pieces [dict create]
 foreach device $devices {
-    set name [dict get $device name]
-    set short [lindex [split $name /] end]
-    set parts [expr {[dict exists $split $short] ? [dict get $split $short] : 1}]
+    set short [lindex [split [dict get $device name] /] end]
+    set params [dict get $device params]
+    if {[dict get $device model] eq "cap_cmim"} {
+        set area [expr {[value [dict get $params w]] * [value [dict get $params l]]}]
+        set parts [expr {int(ceil($area / 900.0 - 1e-9))}]
+        if {$parts > 1} {
+            set side [format %.2f [expr {sqrt($area / $parts)}]]
+            dict set device params w ${side}u
+            dict set device params l ${side}u
+        }
+    } else {
+        set parts [expr {[dict exists $split $short] ? [dict get $split $short] : 1}]
+    }
     for {set k 1} {$k <= $parts} {incr k} {
         dict set pieces [expr {$parts > 1 ? "$short.$k" : $short}] [list $device $parts]
     }
 }
+
 set row {}
 set caps {}
-foreach piece $order {
-    if {![dict exists $pieces $piece]} {
-        error "placement order names $piece, which is not in the netlist"
+foreach piece [concat $row_order $cap_order] {
+    if {$piece ne "dummy" && ![dict exists $pieces $piece]} {
+        puts "note: the placement names $piece, which is not in the netlist"
     }
 }
-foreach piece [concat $order [dict keys $pieces]] {
-    if {[lsearch $row $piece] >= 0 || [lsearch $caps $piece] >= 0} {
+foreach piece $cap_order {
+    if {$piece eq "dummy" || [dict exists $pieces $piece]} {
+        lappend caps $piece
+    }
+}
+foreach piece [concat $row_order [dict keys $pieces]] {
+    if {![dict exists $pieces $piece] || [lsearch $row $piece] >= 0 || [lsearch $caps $piece] >= 0} {
         continue
     }
     if {[dict get [lindex [dict get $pieces $piece] 0] model] eq "cap_cmim"} {
@@ -155,6 +187,16 @@ foreach piece [concat $order [dict keys $pieces]] {
     } else {
         lappend row $piece
     }
+}
+
+# the row's devices hang from one line so that short devices get short columns
+set row_top 0.0
+foreach piece $row {
+    set device [lindex [dict get $pieces $piece] 0]
+    set params [dict get $device params]
+    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set span [expr {[string match sg13_hv_* [dict get $device model]] ? [value [dict get $params w]] / $ng : [value [dict get $params l]]}]
+    set row_top [expr {max($row_top, $span + 8.0)}]
 }
 
 # device generation, returns the child's ports in its own frame and its bbox
@@ -176,11 +218,17 @@ proc child_ports {instance} {
     return [list $bbox $ports]
 }
 
-proc place {instance kind x y arguments} {
+proc place {instance kind x y arguments {top ""}} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sg13g2::$kind $instance {*}$arguments
     select cell $instance
     set outer [box values]
+    if {$top ne ""} {
+        move n [format %.2f [expr {$top - [lindex $outer 3]}]]um
+        select cell $instance
+        set outer [box values]
+    }
+    set ::placed($instance) $outer
     lassign [child_ports $instance] bbox ports
     set dx [expr {[lindex $outer 0] - [lindex $bbox 0]}]
     set dy [expr {[lindex $outer 1] - [lindex $bbox 1]}]
@@ -222,7 +270,7 @@ proc draw_mos {piece device parts x} {
     lassign [dict get $device nets] drain gate source bulk
     set kind [dict get $device model]
 
-    lassign [place $piece $kind $x 3.0 [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0]] outer ports
+    lassign [place $piece $kind $x 0 [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0] $::row_top] outer ports
     set stripes {}
     if {$ng == 1} {
         lappend stripes [lindex [label_xy $ports D] 0] [lindex [label_xy $ports S] 0]
@@ -294,7 +342,7 @@ proc draw_resistor {piece device x} {
     set w [value [dict get $params w]]
     set l [value [dict get $params l]]
     lassign [dict get $device nets] head tail bulk
-    lassign [place $piece [dict get $device model] $x 3.0 [list w $w l $l bar 0 vias 0]] outer ports
+    lassign [place $piece [dict get $device model] $x 0 [list w $w l $l bar 0 vias 0] $::row_top] outer ports
     lassign [label_xy $ports B] centre ring_bottom
     set ring_left [expr {$centre - $w / 2 - 0.56}]
     set ring_right [expr {$centre + $w / 2 + 0.56}]
@@ -382,28 +430,53 @@ foreach piece $row {
 select top cell
 set row_top [lindex [box values] 3]
 
-# capacitor row above the channel, split where a plate would pass the generator's 30 um
-set plans {}
-set x 0.0
+# capacitor row above the channel, a dummy as large as its neighbour with both plates on vssa
+set units {}
 foreach piece $caps {
-    lassign [dict get $pieces $piece] device
-    set w [value [dict get $device params w]]
-    set l [value [dict get $device params l]]
-    set units [expr {int(ceil($w * $l / 900.0 - 1e-9))}]
-    set side [expr {$units > 1 ? round(sqrt($w * $l / $units) * 100) / 100.0 : 0}]
-    for {set k 1} {$k <= $units} {incr k} {
-        set unit $device
-        if {$units > 1} {
-            dict set unit params w ${side}u
-            dict set unit params l ${side}u
-        }
-        set plan [plan_cap [expr {$units > 1 ? "$piece.$k" : $piece}] $unit $x]
-        lappend plans $plan
-        set x [expr {$x + $side + 1.2 + 3.0}]
-        if {$units == 1} {
-            set x [expr {$x + $w}]
-        }
+    if {$piece ne "dummy"} {
+        lappend units [list $piece [lindex [dict get $pieces $piece] 0]]
+    } else {
+        lappend units dummy
     }
+}
+for {set k 0} {$k < [llength $units]} {incr k} {
+    if {[lindex $units $k] ne "dummy"} {
+        continue
+    }
+    set neighbour [lindex $units [expr {$k == 0 ? 1 : $k - 1}] 1]
+    dict set neighbour nets {vssa vssa}
+    lset units $k [list dummy$k $neighbour]
+}
+
+set offsets [dict create]
+set x 0.0
+foreach unit $units {
+    lassign $unit piece device
+    dict set offsets $piece $x
+    set x [expr {$x + [value [dict get $device params w]] + 1.2 + $gap}]
+}
+set cap_centre {}
+foreach piece $cap_anchor {
+    if {[dict exists $offsets $piece]} {
+        set device [lindex [dict get $pieces $piece] 0]
+        lappend cap_centre [expr {[dict get $offsets $piece] + ([value [dict get $device params w]] + 1.2) / 2}]
+    }
+}
+set row_centre {}
+foreach piece $row_anchor {
+    if {[info exists placed($piece)]} {
+        lassign $placed($piece) x1 y1 x2 y2
+        lappend row_centre [expr {($x1 + $x2) / 2}]
+    }
+}
+set shift 0.0
+if {[llength $cap_centre] > 0 && [llength $row_centre] > 0} {
+    set shift [expr {[tcl::mathop::+ {*}$row_centre] / [llength $row_centre] - [tcl::mathop::+ {*}$cap_centre] / [llength $cap_centre]}]
+}
+set plans {}
+foreach unit $units {
+    lassign $unit piece device
+    lappend plans [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift}]]
 }
 
 # channel: one metal4 trunk a net, packed left to right
@@ -438,9 +511,18 @@ foreach port $ports {
 
 set tracks {}
 set lanes [dict create]
+foreach net $quiet {
+    if {[dict exists $spans $net]} {
+        dict set lanes $net [expr {[llength $tracks] + 1}]
+        lappend tracks 1e9 1e9 1e9
+    }
+}
 foreach net [lsort -command {apply {{a b} {
     expr {[lindex [dict get $::spans $a] 0] < [lindex [dict get $::spans $b] 0] ? -1 : 1}
 }}} [dict keys $spans]] {
+    if {[dict exists $lanes $net]} {
+        continue
+    }
     lassign [dict get $spans $net] low high
     set lane -1
     for {set k 0} {$k < [llength $tracks]} {incr k} {
