@@ -1,20 +1,20 @@
 set root [pwd]
 set output [file join $root build layout allpass.gds]
 
-# device row, left to right: bias, the x loop's amplifier, the output pairs, the w buffer, the x and
-# z cascodes, the kick switches, r1 and the followers, then the range switches; pairs that must
-# match are split into common-centroid quads, and devices not named here follow in netlist order
+# device row, left to right: bias, the x loop's amplifier, the output pairs, the w buffer, then r1
+# and the followers between the nmos and the pmos cascode quads with x1 inside each quad, then the
+# range switches; pairs that must match are split into common-centroid groups, and devices not
+# named here follow in netlist order
 set row_order {
     xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
-    xm7 xm8.1 xm9.1 xm9.2 xm8.2 xm10 xm11 xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4 xrz1
+    xm7 xm8.1 xm9.1 xm9.2 xm8.2 xm10 xm11 xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
     xm15.1 xm17.1 xm17.2 xm15.2
     xm16.1 xm18.1 xm18.2 xm16.2
-    xpd2 xpd5 xm21 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm22 xm23
-    xm35.1 xm37.1 xm37.2 xm35.2
-    xm36.1 xm38.1 xm38.2 xm36.2
-    xk2 xk1 xr1
-    xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
-    xm1 xm2 xm3 xra1 xra2
+    xpd2 xpd5 xm21 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm22 xm23 xk2
+    xm37.1 xm35.1 xm35.2 xm37.2
+    xrz1 xr1 xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
+    xm38.1 xm36.1 xm36.2 xm38.2
+    xk1 xm1 xm2 xm3 xra1 xra2
     xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xsn4 xsp4 xsn5 xsp5 xsn6 xsp6
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
@@ -29,8 +29,9 @@ set cap_order {
 set cap_anchor {xc2a xc2 xc2b xc2c}
 set row_anchor {xm37.1 xm37.2 xm38.1 xm38.2 xk2}
 
-# nets that get a lane with an empty lane on each side
-set quiet {x1 z1 y1}
+# nets that get a lane with an empty lane on each side, next to the device row or next to the capacitors
+set quiet_low {x1}
+set quiet_high {z1 y1}
 
 # spacing and routing grid, um
 set gap 1.5
@@ -511,7 +512,10 @@ foreach port $ports {
 
 set tracks {}
 set lanes [dict create]
-foreach net $quiet {
+foreach net [concat $quiet_low $quiet_high] {
+    dict set lanes $net -1
+}
+foreach net $quiet_low {
     if {[dict exists $spans $net]} {
         dict set lanes $net [expr {[llength $tracks] + 1}]
         lappend tracks 1e9 1e9 1e9
@@ -538,6 +542,13 @@ foreach net [lsort -command {apply {{a b} {
     lset tracks $lane [expr {max($high, $low + 1.0)}]
     dict set lanes $net $lane
 }
+foreach net $quiet_high {
+    if {[dict exists $spans $net]} {
+        dict set lanes $net [expr {[llength $tracks] + 1}]
+        lappend tracks 1e9 1e9
+    }
+}
+lappend tracks 1e9
 set channel [expr {$row_top + 1.5}]
 set cap_y [expr {$channel + [llength $tracks] * $track + 6.0}]
 foreach plan $plans {
