@@ -131,6 +131,7 @@ def main():
         fail("PDK_ROOT is not set")
     table = layer_table(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
     layout, regions = load(sys.argv[1], table)
+    print(f"top_cell = {layout.top_cells()[0].name}")
     print(f"lub_violations = {lub_violations(regions, layout.dbu)}")
     print(f"wide_space_violations = {wide_space_violations(regions, layout.dbu)}")
 

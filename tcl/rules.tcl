@@ -12,6 +12,10 @@ proc rules::measure {gds} {
         error "rule scripts failed on $gds: $output"
     }
     set counts [dict create]
+    if {![regexp -line {^top_cell = (\S+)$} $output -> top]} {
+        error "rule scripts printed no top cell for $gds: $output"
+    }
+    dict set counts top_cell $top
     foreach name {lub_violations wide_space_violations} {
         if {![regexp -line "^$name = (\\d+)\$" $output -> count]} {
             error "rule scripts printed no $name for $gds: $output"
@@ -30,7 +34,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $counts
         exit 1
     }
-    dict for {name count} $counts {
-        puts "$name = $count"
+
+    # under signoff, the layout measured must be the cell whose netlist is signed off
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set channel [open $::env(SIGNOFF_NETLIST) r]
+        set netlist [read $channel]
+        close $channel
+        set top [dict get $counts top_cell]
+        if {![regexp -line -nocase "^\\.subckt\\s+$top\\s" $netlist]} {
+            puts stderr "the netlist $::env(SIGNOFF_NETLIST) holds no subcircuit $top, the top cell of [lindex $argv 0]"
+            exit 1
+        }
+    }
+    foreach name {lub_violations wide_space_violations} {
+        puts "$name = [dict get $counts $name]"
     }
 }
