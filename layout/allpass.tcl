@@ -30,8 +30,8 @@ set cap_anchor {xc2a xc2 xc2b xc2c}
 set row_anchor {xm37.1 xm37.2 xm38.1 xm38.2 xk2}
 
 # nets that get a lane with an empty lane on each side, next to the device row or next to the capacitors
-set quiet_low {x1}
-set quiet_high {z1 y1}
+set quiet_low {x1 z1 y1}
+set quiet_high {}
 
 # spacing and routing grid, um
 set gap 1.5
@@ -132,6 +132,9 @@ proc flatten {subckts name prefix mapping} {
             }
             lappend devices {*}[flatten $subckts $model $instance/ $inner]
         } else {
+            if {[dict exists $params m] && [dict get $params m] != 1} {
+                error "$instance has m=[dict get $params m]; repeat the instance instead"
+            }
             lappend devices [dict create name $instance model $model nets $nets params $params]
         }
     }
@@ -268,6 +271,9 @@ proc draw_mos {piece device parts x} {
         }
     }
     set finger [expr {$w / $ng}]
+    if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
+        error "$piece has fingers of $finger um, off the 10 nm grid on which the generator draws contacts"
+    }
     lassign [dict get $device nets] drain gate source bulk
     set kind [dict get $device model]
 
@@ -378,7 +384,7 @@ proc plan_cap {piece device x} {
 }
 
 proc draw_cap {plan y} {
-    lassign $plan piece device x w l x_bottom x_top
+    lassign $plan piece device x w l x_bottom x_top drop
     lassign [dict get $device nets] top bottom
     lassign [place $piece cap_cmim $x $y [list w $w l $l]] outer ports
     set y1 [lindex $outer 1]
@@ -389,11 +395,15 @@ proc draw_cap {plan y} {
     lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]] -1]
 
     rect metal6 [expr {$x_top - 0.82}] [expr {$y1 - 4.0}] [expr {$x_top + 0.82}] [expr {$y1 + 1.5}]
+    if {!$drop} {
+        return $y1
+    }
     rect metal5 [expr {$x_top - 0.5}] [expr {$y1 - 4.0}] [expr {$x_top + 0.5}] [expr {$y1 - 2.4}]
     rect via5 [expr {$x_top - 0.31}] [expr {$y1 - 3.02}] [expr {$x_top + 0.31}] [expr {$y1 - 2.4}]
     via via4 $x_top [expr {$y1 - 3.7}] 0.3 0.5
     via via3 $x_top [expr {$y1 - 3.7}] 0.3 0.5
     lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]] -1]
+    return $y1
 }
 
 proc free_column {x {step 0.3}} {
@@ -430,6 +440,8 @@ foreach piece $row {
 }
 select top cell
 set row_top [lindex [box values] 3]
+
+set groups_index {}
 
 # capacitor row above the channel, a dummy as large as its neighbour with both plates on vssa
 set units {}
@@ -480,6 +492,26 @@ foreach unit $units {
     lappend plans [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift}]]
 }
 
+# neighbours that share a top plate net are joined on topmetal1 and drop one column from the middle one
+set groups {}
+foreach plan $plans {
+    set top [lindex [dict get [lindex $plan 1] nets] 0]
+    if {[llength $groups] > 0 && [lindex $groups end 0] eq $top} {
+        lset groups end 1 [concat [lindex $groups end 1] [list [llength $groups_index]]]
+    } else {
+        lappend groups [list $top [list [llength $groups_index]]]
+    }
+    lappend groups_index $top
+}
+set index 0
+foreach group $groups {
+    set members [lindex $group 1]
+    set middle [lindex $members [expr {[llength $members] / 2}]]
+    foreach member $members {
+        lset plans $member [concat [lrange [lindex $plans $member] 0 6] [expr {$member == $middle}]]
+    }
+}
+
 # channel: one metal4 trunk a net, packed left to right
 set spans [dict create]
 foreach terminal $terminals {
@@ -492,9 +524,15 @@ foreach terminal $terminals {
     }
 }
 foreach plan $plans {
-    lassign $plan piece device x w l x_bottom x_top
+    lassign $plan piece device x w l x_bottom x_top drop
     lassign [dict get $device nets] top bottom
-    foreach net [list $bottom $top] column [list $x_bottom $x_top] {
+    set nets [list $bottom]
+    set tops [list $x_bottom]
+    if {$drop} {
+        lappend nets $top
+        lappend tops $x_top
+    }
+    foreach net $nets column $tops {
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $column)}] [expr {max($high, $column)}]]
@@ -552,7 +590,15 @@ lappend tracks 1e9
 set channel [expr {$row_top + 1.5}]
 set cap_y [expr {$channel + [llength $tracks] * $track + 6.0}]
 foreach plan $plans {
-    draw_cap $plan $cap_y
+    set plate_bottom [draw_cap $plan $cap_y]
+}
+foreach group $groups {
+    set members [lindex $group 1]
+    if {[llength $members] > 1} {
+        set left [lindex $plans [lindex $members 0] 6]
+        set right [lindex $plans [lindex $members end] 6]
+        rect metal6 [expr {$left - 0.82}] [expr {$plate_bottom - 4.0}] [expr {$right + 0.82}] [expr {$plate_bottom - 2.36}]
+    }
 }
 
 # trunks, columns and port labels
