@@ -1,10 +1,8 @@
 set root [pwd]
 set output [file join $root build layout allpass.gds]
 
-# device row, left to right: bias, the x loop's amplifier, the output pairs, the w buffer, then r1
-# and the followers between the nmos and the pmos cascode quads with x1 inside each quad, then the
-# range switches; pairs that must match are split into common-centroid groups, and devices not
-# named here follow in netlist order
+# device row from the left, pieces of split devices in common-centroid order
+# devices not named here follow in netlist order, so that a new device is still drawn
 set row_order {
     xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
     xm7 xm8.1 xm9.1 xm9.2 xm8.2 xm10 xm11 xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
@@ -19,23 +17,25 @@ set row_order {
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
 
-# capacitor row: c2 units in the middle of the bank with c1 on both sides, a grounded dummy at each
-# edge; plates over the generator's 30 um are split into equal halves
+# capacitor row, the icfoa's capacitors above their devices, c2 in the middle of the bank and a
+# dummy at each edge of the bank
+# a plate larger than the generator's 30 um is split into equal halves
 set cap_order {
+    xcc1 xcc2 xcc3 xcc4
     dummy xc1a xc1.1 xc1b xc2a xc2 xc2b xc2c xc1c xc1.2 dummy
+    xca1 xca2
 }
 
 # the c2 units sit above the z cascodes to keep z1 short
 set cap_anchor {xc2a xc2 xc2b xc2c}
 set row_anchor {xm37.1 xm37.2 xm38.1 xm38.2 xk2}
 
-# nets that get a lane with an empty lane on each side, next to the device row or next to the capacitors
-set quiet_low {x1 z1 y1}
-set quiet_high {}
+# nets whose lanes are nearest the devices, each between empty lanes
+set quiet {x1 z1 y1}
 
 # spacing and routing grid, um
 set gap 1.5
-set track 0.8
+set track 1.2
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -150,9 +150,16 @@ set devices [flatten $subckts allpass "" $identity]
 
 # pieces: devices split for a common centroid, capacitors split to the generator's size
 
+set shorts {}
+foreach device $devices {
+    lappend shorts [lindex [split [dict get $device name] /] end]
+}
 set pieces [dict create]
 foreach device $devices {
     set short [lindex [split [dict get $device name] /] end]
+    if {[llength [lsearch -all $shorts $short]] > 1} {
+        set short [dict get $device name]
+    }
     set params [dict get $device params]
     if {[dict get $device model] eq "cap_cmim"} {
         set area [expr {[value [dict get $params w]] * [value [dict get $params l]]}]
@@ -244,17 +251,13 @@ proc place {instance kind x y arguments {top ""}} {
     return [list $outer $moved]
 }
 
-# terminals: net, column x, start y, direction (1 up, -1 down)
+# terminals: net, column x, and the y where its column starts
 set terminals {}
 set columns {}
 
-proc terminal {net x y direction} {
-    lappend ::terminals [list $net [snap $x] [snap $y] $direction]
+proc terminal {net x y} {
+    lappend ::terminals [list $net [snap $x] [snap $y]]
     lappend ::columns [snap $x]
-}
-
-proc label_xy {ports name} {
-    return [dict get $ports $name]
 }
 
 # mos: gates strapped on metal1 at the top pads, drains on metal2 below, sources on metal3 below that
@@ -280,21 +283,21 @@ proc draw_mos {piece device parts x} {
     lassign [place $piece $kind $x 0 [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0] $::row_top] outer ports
     set stripes {}
     if {$ng == 1} {
-        lappend stripes [lindex [label_xy $ports D] 0] [lindex [label_xy $ports S] 0]
-        set gates [list [label_xy $ports G]]
+        lappend stripes [lindex [dict get $ports D] 0] [lindex [dict get $ports S] 0]
+        set gates [list [dict get $ports G]]
     } else {
-        set first [lindex [label_xy $ports D0] 0]
-        set pitch [expr {[lindex [label_xy $ports S1] 0] - $first}]
+        set first [lindex [dict get $ports D0] 0]
+        set pitch [expr {[lindex [dict get $ports S1] 0] - $first}]
         for {set k 0} {$k <= $ng} {incr k} {
             lappend stripes [expr {$first + $k * $pitch}]
         }
         set gates {}
         for {set k 0} {$k < $ng} {incr k} {
-            lappend gates [label_xy $ports G$k]
+            lappend gates [dict get $ports G$k]
         }
     }
-    lassign [label_xy $ports B] centre ring_bottom
-    set middle [lindex [label_xy $ports [expr {$ng == 1 ? "D" : "D0"}]] 1]
+    lassign [dict get $ports B] centre ring_bottom
+    set middle [lindex [dict get $ports [expr {$ng == 1 ? "D" : "D0"}]] 1]
     set ring_left [expr {[lindex $stripes 0] - 0.51}]
     set ring_right [expr {[lindex $stripes end] + 0.51}]
     set y_drain [expr {$ring_bottom - 0.7}]
@@ -313,7 +316,7 @@ proc draw_mos {piece device parts x} {
     rect metal2 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$x_gate + 0.15}] [expr {$gate_y + 0.11}]
     rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
     via via2 $x_gate $gate_y 0.3 0.5
-    terminal $gate $x_gate $gate_y 1
+    terminal $gate $x_gate $gate_y
 
     # drains and sources
     set k 0
@@ -330,14 +333,14 @@ proc draw_mos {piece device parts x} {
     }
     rect metal2 [expr {[lindex $stripes 0] - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.15}] [expr {$y_drain + 0.15}]
     via via2 $x_drain $y_drain 0.3 0.5
-    terminal $drain $x_drain $y_drain 1
+    terminal $drain $x_drain $y_drain
     rect metal3 [expr {$x_source - 0.15}] [expr {$y_source - 0.15}] [expr {[lindex $stripes [expr {$ng % 2 ? $ng : $ng - 1}]] + 0.13}] [expr {$y_source + 0.15}]
-    terminal $source $x_source $y_source 1
+    terminal $source $x_source $y_source
 
     # body from the guard ring
     via via1 $ring_left $middle 0.3 0.6
     via via2 $ring_left $middle 0.3 0.6
-    terminal $bulk $ring_left $middle 1
+    terminal $bulk $ring_left $middle
 
     return [expr {max([lindex $outer 2], $x_drain + 0.3) + $gap}]
 }
@@ -350,23 +353,23 @@ proc draw_resistor {piece device x} {
     set l [value [dict get $params l]]
     lassign [dict get $device nets] head tail bulk
     lassign [place $piece [dict get $device model] $x 0 [list w $w l $l bar 0 vias 0] $::row_top] outer ports
-    lassign [label_xy $ports B] centre ring_bottom
+    lassign [dict get $ports B] centre ring_bottom
     set ring_left [expr {$centre - $w / 2 - 0.56}]
     set ring_right [expr {$centre + $w / 2 + 0.56}]
     set x_head [expr {$ring_right + 0.6}]
     set x_tail [expr {$x_head + 0.6}]
     foreach {name net x_exit} [list R1 $head $x_head R2 $tail $x_tail] {
-        lassign [label_xy $ports $name] px py
+        lassign [dict get $ports $name] px py
         rect metal1 [expr {$px - 0.15}] [expr {$py - 0.13}] [expr {$px + 0.15}] [expr {$py + 0.13}]
         rect metal2 [expr {$px - 0.15}] [expr {$py - 0.13}] [expr {$x_exit + 0.15}] [expr {$py + 0.13}]
         rect via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
         via via2 $x_exit $py 0.3 0.5
-        terminal $net $x_exit $py 1
+        terminal $net $x_exit $py
     }
     set middle [expr {([lindex $outer 1] + [lindex $outer 3]) / 2}]
     via via1 $ring_left $middle 0.3 0.6
     via via2 $ring_left $middle 0.3 0.6
-    terminal $bulk $ring_left $middle 1
+    terminal $bulk $ring_left $middle
     return [expr {max([lindex $outer 2], $x_tail + 0.3) + $gap}]
 }
 
@@ -392,7 +395,7 @@ proc draw_cap {plan y} {
     rect metal5 [expr {$x_bottom - 0.25}] [expr {$y1 - 1.5}] [expr {$x_bottom + 0.25}] [expr {$y1 + 0.1}]
     via via4 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
     via via3 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
-    lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]] -1]
+    lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]]]
 
     rect metal6 [expr {$x_top - 0.82}] [expr {$y1 - 4.0}] [expr {$x_top + 0.82}] [expr {$y1 + 1.5}]
     if {!$drop} {
@@ -402,7 +405,7 @@ proc draw_cap {plan y} {
     rect via5 [expr {$x_top - 0.31}] [expr {$y1 - 3.02}] [expr {$x_top + 0.31}] [expr {$y1 - 2.4}]
     via via4 $x_top [expr {$y1 - 3.7}] 0.3 0.5
     via via3 $x_top [expr {$y1 - 3.7}] 0.3 0.5
-    lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]] -1]
+    lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]]]
     return $y1
 }
 
@@ -443,7 +446,7 @@ set row_top [lindex [box values] 3]
 
 set groups_index {}
 
-# capacitor row above the channel, a dummy as large as its neighbour with both plates on vssa
+# capacitor row above the channel, a dummy as large as the bank unit beside it, both plates on vssa
 set units {}
 foreach piece $caps {
     if {$piece ne "dummy"} {
@@ -452,11 +455,13 @@ foreach piece $caps {
         lappend units dummy
     }
 }
+set leading 1
 for {set k 0} {$k < [llength $units]} {incr k} {
     if {[lindex $units $k] ne "dummy"} {
         continue
     }
-    set neighbour [lindex $units [expr {$k == 0 ? 1 : $k - 1}] 1]
+    set neighbour [lindex $units [expr {$leading ? $k + 1 : $k - 1}] 1]
+    set leading [expr {!$leading}]
     dict set neighbour nets {vssa vssa}
     lset units $k [list dummy$k $neighbour]
 }
@@ -503,7 +508,6 @@ foreach plan $plans {
     }
     lappend groups_index $top
 }
-set index 0
 foreach group $groups {
     set members [lindex $group 1]
     set middle [lindex $members [expr {[llength $members] / 2}]]
@@ -550,10 +554,7 @@ foreach port $ports {
 
 set tracks {}
 set lanes [dict create]
-foreach net [concat $quiet_low $quiet_high] {
-    dict set lanes $net -1
-}
-foreach net $quiet_low {
+foreach net $quiet {
     if {[dict exists $spans $net]} {
         dict set lanes $net [expr {[llength $tracks] + 1}]
         lappend tracks 1e9 1e9 1e9
@@ -579,12 +580,6 @@ foreach net [lsort -command {apply {{a b} {
     }
     lset tracks $lane [expr {max($high, $low + 1.0)}]
     dict set lanes $net $lane
-}
-foreach net $quiet_high {
-    if {[dict exists $spans $net]} {
-        dict set lanes $net [expr {[llength $tracks] + 1}]
-        lappend tracks 1e9 1e9
-    }
 }
 lappend tracks 1e9
 set channel [expr {$row_top + 1.5}]
@@ -614,7 +609,7 @@ foreach net [dict keys $spans] {
     }
 }
 foreach terminal $terminals {
-    lassign $terminal net x y0 direction
+    lassign $terminal net x y0
     set y [expr {$channel + [dict get $lanes $net] * $track}]
     rect metal3 [expr {$x - 0.15}] [expr {min($y, $y0) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $y0) + 0.15}]
     via via3 $x $y 0.3 0.3
