@@ -300,15 +300,25 @@ proc draw_mos {piece device parts x} {
     set middle [lindex [dict get $ports [expr {$ng == 1 ? "D" : "D0"}]] 1]
     set ring_left [expr {[lindex $stripes 0] - 0.51}]
     set ring_right [expr {[lindex $stripes end] + 0.51}]
-    set y_drain [expr {$ring_bottom - 0.7}]
     set y_source [expr {$ring_bottom - 1.4}]
     set x_source [expr {$ring_left - 0.6}]
     set x_gate [expr {$ring_right + 0.6}]
     set x_drain [expr {$x_gate + 0.6}]
 
-    # gate strap and its exit to the right
-    set gate_y [lindex $gates 0 1]
-    foreach y [list $gate_y [expr {2 * $middle - $gate_y}]] {
+    # a quiet drain leaves upwards next to the channel, and the gate then leaves from the bottom pads
+    set ring_top [expr {2 * $middle - $ring_bottom}]
+    set gate_top [lindex $gates 0 1]
+    set gate_bottom [expr {2 * $middle - $gate_top}]
+    if {[lsearch $::quiet $drain] >= 0} {
+        set y_drain [expr {$ring_top + 0.7}]
+        set gate_y $gate_bottom
+    } else {
+        set y_drain [expr {$ring_bottom - 0.7}]
+        set gate_y $gate_top
+    }
+
+    # gate straps and the exit to the right
+    foreach y [list $gate_top $gate_bottom] {
         rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
     }
     set gate_x [lindex $gates end 0]
@@ -323,7 +333,7 @@ proc draw_mos {piece device parts x} {
     foreach stripe $stripes {
         if {$k % 2 == 0} {
             via via1 $stripe $middle 0.26 0.6
-            rect metal2 [expr {$stripe - 0.13}] [expr {$y_drain - 0.15}] [expr {$stripe + 0.13}] $middle
+            rect metal2 [expr {$stripe - 0.13}] [expr {min($y_drain - 0.15, $middle)}] [expr {$stripe + 0.13}] [expr {max($y_drain + 0.15, $middle)}]
         } else {
             via via1 $stripe $middle 0.26 0.6
             via via2 $stripe $middle 0.26 0.6
