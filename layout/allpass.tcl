@@ -260,6 +260,11 @@ proc terminal {net x y} {
     lappend ::columns [snap $x]
 }
 
+# column pitch, wider beside a quiet net
+proc spacing {net} {
+    return [expr {[lsearch $::quiet $net] >= 0 ? 1.2 : 0.6}]
+}
+
 # mos: gates strapped on metal1 at the top pads, drains on metal2 below, sources on metal3 below that
 proc draw_mos {piece device parts x} {
     global gap
@@ -301,9 +306,9 @@ proc draw_mos {piece device parts x} {
     set ring_left [expr {[lindex $stripes 0] - 0.51}]
     set ring_right [expr {[lindex $stripes end] + 0.51}]
     set y_source [expr {$ring_bottom - 1.4}]
-    set x_source [expr {$ring_left - 0.6}]
-    set x_gate [expr {$ring_right + 0.6}]
-    set x_drain [expr {$x_gate + 0.6}]
+    set x_source [expr {$ring_left - [spacing $source]}]
+    set x_gate [expr {$ring_right + [spacing $gate]}]
+    set x_drain [expr {$x_gate + max([spacing $gate], [spacing $drain])}]
 
     # a quiet drain leaves upwards next to the channel, and the gate then leaves from the bottom pads
     set ring_top [expr {2 * $middle - $ring_bottom}]
@@ -389,9 +394,10 @@ proc plan_cap {piece device x} {
     set w [value [dict get $params w]]
     set l [value [dict get $params l]]
     set plate [expr {$w + 1.2}]
-    set x_bottom [free_column [expr {$x + 1.0}]]
+    lassign [dict get $device nets] top bottom
+    set x_bottom [free_column [expr {$x + 1.0}] $bottom]
     lappend ::columns $x_bottom
-    set x_top [free_column [expr {$x + $plate - 1.7}] -0.3]
+    set x_top [free_column [expr {$x + $plate - 1.7}] $top -0.3]
     lappend ::columns $x_top
     return [list $piece $device $x $w $l $x_bottom $x_top]
 }
@@ -419,12 +425,12 @@ proc draw_cap {plan y} {
     return $y1
 }
 
-proc free_column {x {step 0.3}} {
+proc free_column {x net {step 0.3}} {
     global columns
     for {set k 0} {$k < 200} {incr k} {
         set clear 1
         foreach used $columns {
-            if {abs($used - $x) < 0.6} {
+            if {abs($used - $x) < [spacing $net]} {
                 set clear 0
                 break
             }
