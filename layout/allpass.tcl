@@ -5,14 +5,14 @@ set output [file join $root build layout allpass.gds]
 # devices not named here follow in netlist order, so that a new device is still drawn
 set row_order {
     xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
-    xm7 xm8.1 xm9.1 xm9.2 xm8.2 xm10 xm11 xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
+    xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
     xm15.1 xm17.1 xm17.2 xm15.2
     xm16.1 xm18.1 xm18.2 xm16.2
-    xpd2 xpd5 xm21 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm22 xm23 xk2
+    xpd2 xpd5 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm21 xm22 xm23 xk2
     xm37.1 xm35.1 xm35.2 xm37.2
     xrz1 xr1 xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
     xm38.1 xm36.1 xm36.2 xm38.2
-    xk1 xm1 xm2 xm3 xra1 xra2
+    xk1 xm1 xm2 xm3 xra1 xra2 xm8.1 xm9.1 xm9.2 xm8.2 xm7 xm10 xm11
     xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xsn4 xsp4 xsn5 xsp5 xsn6 xsp6
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
@@ -21,7 +21,7 @@ set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 x
 # dummy at each edge of the bank
 # a plate larger than the generator's 30 um is split into equal halves
 set cap_order {
-    xcc1 xcc2 xcc3 xcc4
+    xcc3 xcc4 xcc1 xcc2
     dummy xc1a xc1.1 xc1b xc2a xc2 xc2b xc2c xc1c xc1.2 dummy
     xca1 xca2
 }
@@ -31,7 +31,7 @@ set cap_anchor {xc2a xc2 xc2b xc2c}
 set row_anchor {xm37.1 xm37.2 xm38.1 xm38.2 xk2}
 
 # nets whose lanes are nearest the devices, each between empty lanes
-set quiet {x1 z1 y1}
+set quiet {x1 z1 y1 xap/m}
 
 # spacing and routing grid, um
 set gap 1.5
@@ -360,13 +360,16 @@ proc draw_mos {piece device parts x} {
     return [expr {max([lindex $outer 2], $x_drain + 0.3) + $gap}]
 }
 
-# poly resistor: both heads leave to the right on metal2
+# poly resistor: both heads leave to the right on metal2, a quiet net from the top
 proc draw_resistor {piece device x} {
     global gap
     set params [dict get $device params]
     set w [value [dict get $params w]]
     set l [value [dict get $params l]]
     lassign [dict get $device nets] head tail bulk
+    if {[lsearch $::quiet $tail] >= 0 && [lsearch $::quiet $head] < 0} {
+        lassign [list $tail $head] head tail
+    }
     lassign [place $piece [dict get $device model] $x 0 [list w $w l $l bar 0 vias 0] $::row_top] outer ports
     lassign [dict get $ports B] centre ring_bottom
     set ring_left [expr {$centre - $w / 2 - 0.56}]
