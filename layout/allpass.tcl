@@ -200,6 +200,41 @@ foreach piece [concat $row_order [dict keys $pieces]] {
     }
 }
 
+# a bank unit whose bottom plate only meets its range switches gets them drawn right below it, so
+# that the node left floating in the other range stays small
+set ports [dict get $subckts allpass ports]
+set switched [dict create]
+foreach piece $caps {
+    if {$piece eq "dummy"} {
+        continue
+    }
+    set bottom [lindex [dict get [lindex [dict get $pieces $piece] 0] nets] 1]
+    if {[lsearch $ports $bottom] >= 0 || [dict exists $switched $bottom]} {
+        continue
+    }
+    set members {}
+    set plates 0
+    set alone 1
+    dict for {other entry} $pieces {
+        set device [lindex $entry 0]
+        set nets [dict get $device nets]
+        if {[lsearch $nets $bottom] < 0} {
+            continue
+        }
+        if {[dict get $device model] eq "cap_cmim"} {
+            incr plates
+        } elseif {[string match sg13_hv_* [dict get $device model]] && [lindex $nets 1] ne $bottom && [lindex $nets 3] ne $bottom} {
+            lappend members $other
+        } else {
+            set alone 0
+        }
+    }
+    if {$alone && $plates == 1 && [llength $members] > 0} {
+        dict set switched $bottom $members
+        set row [lmap other $row {expr {[lsearch $members $other] >= 0 ? [continue] : $other}}]
+    }
+}
+
 # the row's devices hang from one line so that short devices get short columns
 set row_top 0.0
 foreach piece $row {
@@ -251,12 +286,18 @@ proc place {instance kind x y arguments {top ""}} {
     return [list $outer $moved]
 }
 
-# terminals: net, column x, and the y where its column starts
+# terminals: net, column x, the y where its column starts, and whether it lies above the channel
 set terminals {}
 set columns {}
+set links [dict create]
+set cap_columns {}
 
-proc terminal {net x y} {
-    lappend ::terminals [list $net [snap $x] [snap $y]]
+proc terminal {net x y {zone 0}} {
+    if {[dict exists $::links $net]} {
+        dict lappend ::links $net [list [snap $x] [snap $y]]
+        return
+    }
+    lappend ::terminals [list $net [snap $x] [snap $y] $zone]
     lappend ::columns [snap $x]
 }
 
@@ -266,7 +307,42 @@ proc spacing {net} {
 }
 
 # mos: gates strapped on metal1 at the top pads, drains on metal2 below, sources on metal3 below that
-proc draw_mos {piece device parts x} {
+# columns of a mos from its ports: source, body, gate, drain
+proc mos_columns {ports ng drain gate source zone} {
+    if {$ng == 1} {
+        set left [lindex [dict get $ports D] 0]
+        set right [lindex [dict get $ports S] 0]
+    } else {
+        set left [lindex [dict get $ports D0] 0]
+        set right [expr {$left + $ng * ([lindex [dict get $ports S1] 0] - $left)}]
+    }
+    set ring_left [expr {$left - 0.51}]
+    set ring_right [expr {$right + 0.51}]
+    set x_source [expr {$ring_left - [spacing $source]}]
+    set x_body [expr {$zone ? $ring_right : $ring_left}]
+    set x_gate [expr {$ring_right + ($zone ? 0.6 : 0) + [spacing $gate]}]
+    set x_drain [expr {$x_gate + max([spacing $gate], [spacing $drain])}]
+    return [list $x_source $x_body $x_gate $x_drain]
+}
+
+# whether any of the net and column pairs comes too close to a column taken
+proc crowded {pairs taken} {
+    foreach pair $pairs {
+        lassign $pair net x
+        if {[dict exists $::links $net]} {
+            continue
+        }
+        foreach used $taken {
+            if {abs($used - $x) < [spacing $net] + 0.01} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# zone is empty in the row, "trial" to find a free place above the channel, or the top y there
+proc draw_mos {piece device parts x {zone ""}} {
     global gap
     set params [dict get $device params]
     set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
@@ -285,7 +361,40 @@ proc draw_mos {piece device parts x} {
     lassign [dict get $device nets] drain gate source bulk
     set kind [dict get $device model]
 
-    lassign [place $piece $kind $x 0 [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0] $::row_top] outer ports
+    set arguments [list w $finger l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0]
+    set above [expr {$zone ne ""}]
+    if {$zone eq ""} {
+        lassign [place $piece $kind $x 0 $arguments $::row_top] outer ports
+    } elseif {$zone eq "trial"} {
+        lassign [place $piece $kind $x 0 $arguments] outer ports
+    } else {
+        lassign [place $piece $kind $x 0 $arguments $zone] outer ports
+    }
+
+    lassign [mos_columns $ports $ng $drain $gate $source $above] x_source x_body x_gate x_drain
+
+    # a trial above the channel steps right until its columns miss the capacitors' columns, then leaves
+    if {$zone eq "trial"} {
+        set pairs [list $source $x_source $bulk $x_body $gate $x_gate $drain $x_drain]
+        set step 0.0
+        while {[crowded [lmap {net column} $pairs {list $net [expr {$column + $step}]}] $::cap_columns]} {
+            set step [expr {$step + 0.3}]
+            if {$step > 30} {
+                error "no free columns for $piece above the channel"
+            }
+        }
+        select cell $piece
+        delete
+        set columns {}
+        foreach {net column} $pairs {
+            if {![dict exists $::links $net]} {
+                lappend columns $net [snap [expr {$column + $step}]]
+                lappend ::columns [snap [expr {$column + $step}]]
+            }
+        }
+        return [list [expr {$x + $step}] [expr {max([lindex $outer 2], $x_drain + 0.3) + $step + $gap}] $columns]
+    }
+
     set stripes {}
     if {$ng == 1} {
         lappend stripes [lindex [dict get $ports D] 0] [lindex [dict get $ports S] 0]
@@ -306,15 +415,12 @@ proc draw_mos {piece device parts x} {
     set ring_left [expr {[lindex $stripes 0] - 0.51}]
     set ring_right [expr {[lindex $stripes end] + 0.51}]
     set y_source [expr {$ring_bottom - 1.4}]
-    set x_source [expr {$ring_left - [spacing $source]}]
-    set x_gate [expr {$ring_right + [spacing $gate]}]
-    set x_drain [expr {$x_gate + max([spacing $gate], [spacing $drain])}]
 
     # a quiet drain leaves upwards next to the channel, and the gate then leaves from the bottom pads
     set ring_top [expr {2 * $middle - $ring_bottom}]
     set gate_top [lindex $gates 0 1]
     set gate_bottom [expr {2 * $middle - $gate_top}]
-    if {[lsearch $::quiet $drain] >= 0} {
+    if {!$above && [lsearch $::quiet $drain] >= 0} {
         set y_drain [expr {$ring_top + 0.7}]
         set gate_y $gate_bottom
     } else {
@@ -331,7 +437,7 @@ proc draw_mos {piece device parts x} {
     rect metal2 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$x_gate + 0.15}] [expr {$gate_y + 0.11}]
     rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
     via via2 $x_gate $gate_y 0.3 0.5
-    terminal $gate $x_gate $gate_y
+    terminal $gate $x_gate $gate_y $above
 
     # drains and sources
     set k 0
@@ -348,14 +454,14 @@ proc draw_mos {piece device parts x} {
     }
     rect metal2 [expr {[lindex $stripes 0] - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.15}] [expr {$y_drain + 0.15}]
     via via2 $x_drain $y_drain 0.3 0.5
-    terminal $drain $x_drain $y_drain
+    terminal $drain $x_drain $y_drain $above
     rect metal3 [expr {$x_source - 0.15}] [expr {$y_source - 0.15}] [expr {[lindex $stripes [expr {$ng % 2 ? $ng : $ng - 1}]] + 0.13}] [expr {$y_source + 0.15}]
-    terminal $source $x_source $y_source
+    terminal $source $x_source $y_source $above
 
-    # body from the guard ring
-    via via1 $ring_left $middle 0.3 0.6
-    via via2 $ring_left $middle 0.3 0.6
-    terminal $bulk $ring_left $middle
+    # body from the guard ring, on the right above the channel where the source strap runs on the left
+    via via1 $x_body $middle 0.3 0.6
+    via via2 $x_body $middle 0.3 0.6
+    terminal $bulk $x_body $middle $above
 
     return [expr {max([lindex $outer 2], $x_drain + 0.3) + $gap}]
 }
@@ -400,8 +506,10 @@ proc plan_cap {piece device x} {
     lassign [dict get $device nets] top bottom
     set x_bottom [free_column [expr {$x + 1.0}] $bottom]
     lappend ::columns $x_bottom
+    lappend ::cap_columns $x_bottom
     set x_top [free_column [expr {$x + $plate - 1.7}] $top -0.3]
     lappend ::columns $x_top
+    lappend ::cap_columns $x_top
     return [list $piece $device $x $w $l $x_bottom $x_top]
 }
 
@@ -414,7 +522,9 @@ proc draw_cap {plan y} {
     rect metal5 [expr {$x_bottom - 0.25}] [expr {$y1 - 1.5}] [expr {$x_bottom + 0.25}] [expr {$y1 + 0.1}]
     via via4 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
     via via3 $x_bottom [expr {$y1 - 1.2}] 0.3 0.5
-    lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]]]
+    if {![dict exists $::switched $bottom]} {
+        lappend ::terminals [list $bottom $x_bottom [snap [expr {$y1 - 1.2}]] 0]
+    }
 
     rect metal6 [expr {$x_top - 0.82}] [expr {$y1 - 4.0}] [expr {$x_top + 0.82}] [expr {$y1 + 1.5}]
     if {!$drop} {
@@ -424,7 +534,7 @@ proc draw_cap {plan y} {
     rect via5 [expr {$x_top - 0.31}] [expr {$y1 - 3.02}] [expr {$x_top + 0.31}] [expr {$y1 - 2.4}]
     via via4 $x_top [expr {$y1 - 3.7}] 0.3 0.5
     via via3 $x_top [expr {$y1 - 3.7}] 0.3 0.5
-    lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]]]
+    lappend ::terminals [list $top $x_top [snap [expr {$y1 - 3.7}]] 0]
     return $y1
 }
 
@@ -516,7 +626,8 @@ foreach unit $units {
     lappend plans [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift}]]
 }
 
-# neighbours that share a top plate net are joined on topmetal1 and drop one column from the middle one
+# neighbours that share a top plate net are joined on topmetal1 and drop one column, from the unit
+# nearest the middle that has no switches under it
 set groups {}
 foreach plan $plans {
     set top [lindex [dict get [lindex $plan 1] nets] 0]
@@ -530,9 +641,63 @@ foreach plan $plans {
 foreach group $groups {
     set members [lindex $group 1]
     set middle [lindex $members [expr {[llength $members] / 2}]]
+    set distance 1e9
+    foreach member $members {
+        set bottom [lindex [dict get [lindex $plans $member 1] nets] 1]
+        if {![dict exists $switched $bottom] && abs($member - $middle) < $distance} {
+            set distance [expr {abs($member - $middle)}]
+            set chosen $member
+        }
+    }
+    if {$distance < 1e9} {
+        set middle $chosen
+    }
     foreach member $members {
         lset plans $member [concat [lrange [lindex $plans $member] 0 6] [expr {$member == $middle}]]
     }
+}
+
+# range switches above the channel on lanes of their own, each such net joined to the channel by one
+# riser in a gap between capacitors
+dict for {net members} $switched {
+    dict set links $net {}
+}
+set zone {}
+set zone_nets {}
+set zone_height 0.0
+set gaps {}
+foreach plan $plans {
+    lassign $plan piece device x w l x_bottom x_top drop
+    set bottom [lindex [dict get $device nets] 1]
+    if {![dict exists $switched $bottom]} {
+        continue
+    }
+    lappend gaps [expr {$x + $w + 1.2 + $gap / 2}]
+    set x [expr {$x_bottom + 0.9}]
+    foreach member [dict get $switched $bottom] {
+        lassign [dict get $pieces $member] unit parts
+        lassign [draw_mos $member $unit $parts $x trial] spot x found
+        lappend zone [list $member $spot]
+        foreach {net column} $found {
+            if {[lsearch $zone_nets $net] < 0} {
+                lappend zone_nets $net
+            }
+        }
+        lassign $placed($member) x1 y1 x2 y2
+        set zone_height [expr {max($zone_height, $y2 - $y1 + 1.8)}]
+    }
+    if {$drop && $x - $gap > $x_top - 0.6} {
+        puts "note: the switches of $piece reach past its top plate column"
+    }
+}
+set risers [dict create]
+set k 0
+foreach net $zone_nets {
+    set x [free_column [lindex $gaps [expr {$k % [llength $gaps]}]] $net]
+    lappend columns $x
+    dict set risers $net $x
+    lappend terminals [list $net $x riser 0]
+    incr k
 }
 
 # channel: one metal4 trunk a net, packed left to right
@@ -549,8 +714,12 @@ foreach terminal $terminals {
 foreach plan $plans {
     lassign $plan piece device x w l x_bottom x_top drop
     lassign [dict get $device nets] top bottom
-    set nets [list $bottom]
-    set tops [list $x_bottom]
+    set nets {}
+    set tops {}
+    if {![dict exists $switched $bottom]} {
+        lappend nets $bottom
+        lappend tops $x_bottom
+    }
     if {$drop} {
         lappend nets $top
         lappend tops $x_top
@@ -564,7 +733,6 @@ foreach plan $plans {
         }
     }
 }
-set ports [dict get $subckts allpass ports]
 foreach port $ports {
     if {![dict exists $spans $port]} {
         error "port $port reaches no device"
@@ -603,6 +771,50 @@ foreach net [lsort -command {apply {{a b} {
 lappend tracks 1e9
 set channel [expr {$row_top + 1.5}]
 set cap_y [expr {$channel + [llength $tracks] * $track + 6.0}]
+if {[llength $zone] > 0} {
+    set zone_floor [expr {$channel + [llength $tracks] * $track + 1.0}]
+    set zone_lanes [dict create]
+    set k 0
+    foreach net $zone_nets {
+        dict set zone_lanes $net [expr {$zone_floor + $k * $track}]
+        incr k
+    }
+    set cap_y [expr {$zone_floor + [llength $zone_nets] * $track + 1.0 + $zone_height + 4.5}]
+    foreach entry $zone {
+        lassign $entry member spot
+        lassign [dict get $pieces $member] unit parts
+        draw_mos $member $unit $parts $spot [expr {$cap_y - 4.5}]
+    }
+
+    # zone lanes, their columns and the risers
+    set zone_spans [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y0 above
+        if {$above || $y0 eq "riser"} {
+            dict lappend zone_spans $net $x
+        }
+    }
+    dict for {net xs} $zone_spans {
+        set y [dict get $zone_lanes $net]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    }
+    set moved {}
+    foreach terminal $terminals {
+        lassign $terminal net x y0 above
+        if {$above} {
+            set y [dict get $zone_lanes $net]
+            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
+            via via3 $x $y 0.3 0.3
+            continue
+        }
+        if {$y0 eq "riser"} {
+            set y0 [dict get $zone_lanes $net]
+            via via3 $x $y0 0.3 0.3
+        }
+        lappend moved [list $net $x $y0 0]
+    }
+    set terminals $moved
+}
 foreach plan $plans {
     set plate_bottom [draw_cap $plan $cap_y]
 }
@@ -612,6 +824,22 @@ foreach group $groups {
         set left [lindex $plans [lindex $members 0] 6]
         set right [lindex $plans [lindex $members end] 6]
         rect metal6 [expr {$left - 0.82}] [expr {$plate_bottom - 4.0}] [expr {$right + 0.82}] [expr {$plate_bottom - 2.36}]
+    }
+}
+
+# each switch meets its capacitor's bottom plate on metal3 just under the capacitor
+dict for {net points} $links {
+    foreach plan $plans {
+        lassign $plan piece device x w l x_bottom
+        if {[lindex [dict get $device nets] 1] ne $net} {
+            continue
+        }
+        set y_link [expr {$plate_bottom - 1.2}]
+        foreach point $points {
+            lassign $point px py
+            rect metal3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$y_link + 0.15}]
+            rect metal3 [expr {min($px, $x_bottom) - 0.15}] [expr {$y_link - 0.15}] [expr {max($px, $x_bottom) + 0.15}] [expr {$y_link + 0.15}]
+        }
     }
 }
 
