@@ -416,10 +416,53 @@ proc draw_mos {piece device parts x {zone ""}} {
     set ring_right [expr {[lindex $stripes end] + 0.51}]
     set y_source [expr {$ring_bottom - 1.4}]
 
-    # a quiet drain leaves upwards next to the channel, and the gate then leaves from the bottom pads
     set ring_top [expr {2 * $middle - $ring_bottom}]
     set gate_top [lindex $gates 0 1]
     set gate_bottom [expr {2 * $middle - $gate_top}]
+    foreach y [list $gate_top $gate_bottom] {
+        rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
+    }
+
+    # with an even finger count a quiet drain takes the inner stripes, which leave upwards on metal3,
+    # while the outer stripes leave downwards on metal2 and the gate leaves from the top pads to the left
+    if {!$above && $ng % 2 == 0 && [lsearch $::quiet $drain] >= 0 && [lsearch $::quiet $source] < 0} {
+        set x_outer [expr {$ring_left - [spacing $source]}]
+        set x_gate [expr {$x_outer - max([spacing $source], [spacing $gate])}]
+        set x_inner [expr {$ring_right + [spacing $drain]}]
+        set y_inner [expr {$ring_top + 0.7}]
+        set y_outer [expr {$ring_bottom - 0.7}]
+
+        set gate_x [lindex $gates 0 0]
+        rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_top - 0.11}] [expr {$gate_x + 0.15}] [expr {$gate_top + 0.11}]
+        rect metal2 [expr {$x_gate - 0.15}] [expr {$gate_top - 0.11}] [expr {$gate_x + 0.15}] [expr {$gate_top + 0.11}]
+        rect via1 [expr {$gate_x - 0.1}] [expr {$gate_top - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_top + 0.1}]
+        via via2 $x_gate $gate_top 0.3 0.5
+        terminal $gate $x_gate $gate_top
+
+        set k 0
+        foreach stripe $stripes {
+            via via1 $stripe $middle 0.26 0.6
+            if {$k % 2 == 0} {
+                rect metal2 [expr {$stripe - 0.13}] [expr {$y_outer - 0.15}] [expr {$stripe + 0.13}] $middle
+            } else {
+                via via2 $stripe $middle 0.26 0.6
+                rect metal3 [expr {$stripe - 0.13}] $middle [expr {$stripe + 0.13}] [expr {$y_inner + 0.15}]
+            }
+            incr k
+        }
+        rect metal2 [expr {$x_outer - 0.15}] [expr {$y_outer - 0.15}] [expr {[lindex $stripes end] + 0.13}] [expr {$y_outer + 0.15}]
+        via via2 $x_outer $y_outer 0.3 0.5
+        terminal $source $x_outer $y_outer
+        rect metal3 [expr {[lindex $stripes 1] - 0.13}] [expr {$y_inner - 0.15}] [expr {$x_inner + 0.15}] [expr {$y_inner + 0.15}]
+        terminal $drain $x_inner $y_inner
+
+        via via1 $x_body $middle 0.3 0.6
+        via via2 $x_body $middle 0.3 0.6
+        terminal $bulk $x_body $middle
+        return [expr {max([lindex $outer 2], $x_inner + 0.3) + $gap}]
+    }
+
+    # a quiet drain leaves upwards next to the channel, and the gate then leaves from the bottom pads
     if {!$above && [lsearch $::quiet $drain] >= 0} {
         set y_drain [expr {$ring_top + 0.7}]
         set gate_y $gate_bottom
@@ -428,10 +471,7 @@ proc draw_mos {piece device parts x {zone ""}} {
         set gate_y $gate_top
     }
 
-    # gate straps and the exit to the right
-    foreach y [list $gate_top $gate_bottom] {
-        rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
-    }
+    # gate exit to the right
     set gate_x [lindex $gates end 0]
     rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.11}]
     rect metal2 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$x_gate + 0.15}] [expr {$gate_y + 0.11}]
