@@ -200,6 +200,19 @@ foreach piece [concat $row_order [dict keys $pieces]] {
     }
 }
 
+# a range switch joins the node to a port through its channel, with its gate on a port too
+proc switch_of {nets node ports} {
+    lassign $nets drain gate source
+    if {$drain eq $node} {
+        set other $source
+    } elseif {$source eq $node} {
+        set other $drain
+    } else {
+        return 0
+    }
+    return [expr {[lsearch $ports $other] >= 0 && [lsearch $ports $gate] >= 0}]
+}
+
 # a bank unit whose bottom plate only meets its range switches gets them drawn right below it, so
 # that the node left floating in the other range stays small
 set ports [dict get $subckts allpass ports]
@@ -223,7 +236,7 @@ foreach piece $caps {
         }
         if {[dict get $device model] eq "cap_cmim"} {
             incr plates
-        } elseif {[string match sg13_hv_* [dict get $device model]] && [lindex $nets 1] ne $bottom && [lindex $nets 3] ne $bottom} {
+        } elseif {[string match sg13_hv_* [dict get $device model]] && [switch_of $nets $bottom $ports]} {
             lappend members $other
         } else {
             set alone 0
