@@ -319,7 +319,6 @@ proc spacing {net} {
     return [expr {[lsearch $::quiet $net] >= 0 ? 1.2 : 0.6}]
 }
 
-# mos: gates strapped on metal1 at the top pads, drains on metal2 below, sources on metal3 below that
 # columns of a mos from its ports: source, body, gate, drain
 proc mos_columns {ports ng drain gate source zone} {
     if {$ng == 1} {
@@ -354,6 +353,7 @@ proc crowded {pairs taken} {
     return 0
 }
 
+# mos: gates strapped on metal1 at both pad rows, drains on metal2 and sources on metal3
 # zone is empty in the row, "trial" to find a free place above the channel, or the top y there
 proc draw_mos {piece device parts x {zone ""}} {
     global gap
