@@ -2,7 +2,7 @@ CONFIG ?= signoff/qosc.toml
 BENCH ?= run8
 CORNER ?= tt
 
-.PHONY: all build test bench main signoff pending clean r1open crossings
+.PHONY: all build test bench main signoff pending clean r1open crossings layout rules
 
 all: build test
 
@@ -46,3 +46,15 @@ crossings: build
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim bench/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log || exit 1; \
 	done
+
+# the drawn allpass and the project's own rule counts on it
+layout: build/layout/allpass.gds
+
+build/layout/allpass.gds: layout/allpass.tcl layout/resistor_marks.py ip/allpass.spice ip/icfoa_p.spice
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/allpass.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || (grep -i -B2 -A2 error build/layout/magic.log; exit 1)
+
+rules: layout
+	tclsh tcl/rules.tcl build/layout/allpass.gds
