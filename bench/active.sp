@@ -1,5 +1,4 @@
 active: supply current running, high range, vc at its maximum
-.include $ROOT/ip/allpass.spice
 .include $ROOT/ip/integrator.spice
 .include $ROOT/ip/seq_cosim.spice
 .include $ROOT/ip/qosc.spice

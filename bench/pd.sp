@@ -1,5 +1,4 @@
 pd: supply current powered down, after a clock that stopped before enable fell, then with the clock running
-.include $ROOT/ip/allpass.spice
 .include $ROOT/ip/integrator.spice
 .include $ROOT/ip/seq_cosim.spice
 .include $ROOT/ip/qosc.spice

@@ -1,4 +1,5 @@
 stab: closed-loop responses of both icfoas with their loop loads
+.include $ROOT/ip/icfoa_p.spice
 xp yp xp zp wp vcm ib1 vdda 0 vdda 0 icfoa_p
 xr1 yp vc xp 0 sg13_hv_nmos w=0.9u l=3u
 xc1 yp vq cap_cmim w=36.5u l=36.5u

@@ -57,7 +57,7 @@ With EN low most nodes float, and ngspice's operating point failed at 1e-3 relat
 
 Vc search
 ---------
-The open-loop AC search puts the loop's zero-phase point at the target. The oscillation at 0.5 V amplitude runs 7% to 16% lower, because the MOS resistors' average conductance over the swing is below the small-signal value at VCM.
+The first search put the open loop's zero-phase point at the target with an AC run of the allpass and integrator alone. The oscillation ran 7% to 16% lower, because the servo's square-wave current into Z1 detuned the loop and the MOS resistors' average conductance over a 0.5 V swing is below the small-signal value at VCM (run8 ran at 7.50 MHz). The AC search now gives only the first guess and the slope, and up to three short runs from enable (3 us at 8 MHz, 9 us at 2 MHz) correct Vc on the oscillation itself until it lies within 0.4% of the target. At tt the first cut's circuit took two runs (7.42 MHz, then 7.99 MHz), and the main run then measured 8.07 MHz (run8, development run, schematic).
 
 Co-simulation path
 ------------------

@@ -30,9 +30,4 @@ xsp6 q rngb qf vdda sg13_hv_pmos w=10u l=0.45u ng=2
 xk1 q kick y1 vssa sg13_hv_nmos w=2u l=0.45u
 xk2 q kick z1 vssa sg13_hv_nmos w=2u l=0.45u
 
-* wire estimates
-cw1 y1 vssa 15f
-cw2 x1 vssa 10f
-cw3 z1 vssa 15f
-cw4 i vssa 20f
 .ends

@@ -45,7 +45,7 @@ proc bench::deck {name title body} {
     variable dir
     variable root
     set text "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
-    foreach level {allpass integrator seq_cosim qosc} {
+    foreach level {integrator seq_cosim qosc} {
         set channel [open [file join $root ip $level.spice] r]
         append text [string map [list {$ROOT/build/rtl/qosc_seq.vvp} ./qosc_seq.vvp] [read $channel]]
         close $channel
