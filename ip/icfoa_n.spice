@@ -22,6 +22,8 @@ xpd3 pb ena vdda vdda sg13_hv_pmos w=1u l=0.45u
 xpd4 gn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 xpd5 hn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 xpd6 ibias enab vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpd7 vbp2 ena vdda vdda sg13_hv_pmos w=1u l=0.45u           $ the replicas leave these floating for microseconds after enable falls
+xpd8 vbn2 enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * x loop, followers average x and y against a vcm replica
 xm1 sx pb vdda vdda sg13_hv_pmos w=12u l=2u               $ 10 uA follower loads

@@ -16,6 +16,8 @@ xpd1 hp ena vdda vdda sg13_hv_pmos w=1u l=0.45u
 xpd2 pb ena vdda vdda sg13_hv_pmos w=1u l=0.45u
 xpd3 hn enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 xpd4 ibias enab vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpd5 vbp2 ena vdda vdda sg13_hv_pmos w=1u l=0.45u           $ the replicas leave these floating for microseconds after enable falls
+xpd6 vbn2 enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * input pair and class-ab branch
 xm1 tw pb vdda vdda sg13_hv_pmos w=12u l=2u               $ 10 uA tail
