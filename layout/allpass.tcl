@@ -46,11 +46,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via of the given kind centred on x y, with metal pads of w by h on both sides
-proc via {kind x y {w 0.3} {h 0.3}} {
+# via of the given kind centred on x y, with metal pads of w by h on both sides, moved by dx
+proc via {kind x y {w 0.3} {h 0.3} {dx 0.0}} {
     set layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach layer [dict get $layers $kind] {
-        rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+        rect $layer [expr {$x + $dx - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $dx + $w / 2}] [expr {$y + $h / 2}]
     }
     rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -432,6 +432,15 @@ proc draw_mos {piece device parts x {zone ""}} {
     set ring_top [expr {2 * $middle - $ring_bottom}]
     set gate_top [lindex $gates 0 1]
     set gate_bottom [expr {2 * $middle - $gate_top}]
+
+    # on a narrow finger the stripe via pads get low to clear the gate straps, and the pads that go on
+    # to metal3, alone on metal2, get wide for its minimum area, the last one inwards
+    set pad [expr {min(0.6, floor((2 * abs($gate_top - $middle) - 0.64) * 100 + 1e-6) / 100)}]
+    if {$pad < 0.3} {
+        error "$piece has fingers of $finger um, too narrow for a via between its gate straps"
+    }
+    set pad_width [expr {max(0.26, ceil(0.145 / $pad * 100 - 1e-6) / 100)}]
+    set pad_shift [expr {(0.26 - $pad_width) / 2}]
     foreach y [list $gate_top $gate_bottom] {
         rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
     }
@@ -454,11 +463,13 @@ proc draw_mos {piece device parts x {zone ""}} {
 
         set k 0
         foreach stripe $stripes {
-            via via1 $stripe $middle 0.26 0.6
             if {$k % 2 == 0} {
+                via via1 $stripe $middle 0.26 $pad
                 rect metal2 [expr {$stripe - 0.13}] [expr {$y_outer - 0.15}] [expr {$stripe + 0.13}] $middle
             } else {
-                via via2 $stripe $middle 0.26 0.6
+                set dx [expr {$k == $ng ? $pad_shift : 0.0}]
+                via via1 $stripe $middle $pad_width $pad $dx
+                via via2 $stripe $middle $pad_width $pad $dx
                 rect metal3 [expr {$stripe - 0.13}] $middle [expr {$stripe + 0.13}] [expr {$y_inner + 0.15}]
             }
             incr k
@@ -496,11 +507,12 @@ proc draw_mos {piece device parts x {zone ""}} {
     set k 0
     foreach stripe $stripes {
         if {$k % 2 == 0} {
-            via via1 $stripe $middle 0.26 0.6
+            via via1 $stripe $middle 0.26 $pad
             rect metal2 [expr {$stripe - 0.13}] [expr {min($y_drain - 0.15, $middle)}] [expr {$stripe + 0.13}] [expr {max($y_drain + 0.15, $middle)}]
         } else {
-            via via1 $stripe $middle 0.26 0.6
-            via via2 $stripe $middle 0.26 0.6
+            set dx [expr {$k == $ng ? $pad_shift : 0.0}]
+            via via1 $stripe $middle $pad_width $pad $dx
+            via via2 $stripe $middle $pad_width $pad $dx
             rect metal3 [expr {$stripe - 0.13}] [expr {$y_source - 0.15}] [expr {$stripe + 0.13}] $middle
         }
         incr k
@@ -550,20 +562,49 @@ proc draw_resistor {piece device x} {
     return [expr {max([lindex $outer 2], $x_tail + 0.3) + $gap}]
 }
 
-# mim capacitor: bottom plate and top plate each drop to a column below the cap
+# mim capacitor: bottom plate and top plate each drop to a column below the cap, both columns
+# inside the plate; a unit with no free pair of columns there moves right, and returns by how much
 proc plan_cap {piece device x} {
     set params [dict get $device params]
     set w [value [dict get $params w]]
     set l [value [dict get $params l]]
     set plate [expr {$w + 1.2}]
     lassign [dict get $device nets] top bottom
-    set x_bottom [free_column [expr {$x + 1.0}] $bottom]
-    lappend ::columns $x_bottom
-    lappend ::cap_columns $x_bottom
-    set x_top [free_column [expr {$x + $plate - 1.7}] $top -0.3]
-    lappend ::columns $x_top
-    lappend ::cap_columns $x_top
-    return [list $piece $device $x $w $l $x_bottom $x_top]
+    for {set k 0} {$k < 400} {incr k} {
+        set moved [expr {$x + $k * 0.3}]
+        set x_bottom [column_between [expr {$moved + 1.0}] [expr {$moved + $plate - 1.0}] $bottom $::columns]
+        if {$x_bottom eq ""} {
+            continue
+        }
+        set x_top [column_between [expr {$moved + $plate - 1.7}] [expr {$moved + 1.5}] $top [concat $::columns $x_bottom]]
+        if {$x_top eq ""} {
+            continue
+        }
+        lappend ::columns $x_bottom $x_top
+        lappend ::cap_columns $x_bottom $x_top
+        return [list $piece $device $moved $w $l $x_bottom $x_top [expr {$k * 0.3}]]
+    }
+    error "no free columns under $piece"
+}
+
+# first column from start towards end that keeps its net's spacing to the columns taken, or ""
+proc column_between {start end net taken} {
+    set step [expr {$end >= $start ? 0.3 : -0.3}]
+    set steps [expr {int(floor(abs($end - $start) / 0.3 + 1e-9))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {$start + $k * $step}]
+        set clear 1
+        foreach used $taken {
+            if {abs($used - $x) < [spacing $net]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [snap $x]
+        }
+    }
+    return ""
 }
 
 proc draw_cap {plan y} {
@@ -674,9 +715,12 @@ if {[llength $cap_centre] > 0 && [llength $row_centre] > 0} {
     set shift [expr {[tcl::mathop::+ {*}$row_centre] / [llength $row_centre] - [tcl::mathop::+ {*}$cap_centre] / [llength $cap_centre]}]
 }
 set plans {}
+set push 0.0
 foreach unit $units {
     lassign $unit piece device
-    lappend plans [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift}]]
+    set plan [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift + $push}]]
+    set push [expr {$push + [lindex $plan end]}]
+    lappend plans [lrange $plan 0 end-1]
 }
 
 # neighbours that share a top plate net are joined on topmetal1 and drop one column, from the unit
