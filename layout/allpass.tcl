@@ -4,15 +4,15 @@ set output [file join $root build layout allpass.gds]
 # device row from the left, pieces of split devices in common-centroid order
 # devices not named here follow in netlist order, so that a new device is still drawn
 set row_order {
-    xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
+    xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xpd8 xmb7 xmb8 xpd7
     xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
     xm15.1 xm17.1 xm17.2 xm15.2
     xm16.1 xm18.1 xm18.2 xm16.2
-    xpd2 xpd5 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm21 xm22 xm23 xk2
+    xpd2 xpd5 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrf xrx xrz2 xm21 xm22 xm23 xk2
     xm37.1 xm35.1 xm35.2 xm37.2
     xrz1 xr1 xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
     xm38.1 xm36.1 xm36.2 xm38.2
-    xk1 xm1 xm2 xm3 xra1 xra2 xm8.1 xm9.1 xm9.2 xm8.2 xm7 xm10 xm11
+    xk1 xm1 xm2 xm3 xra1 xra2 xm8.1 xm9.1 xm9.2 xm8.2 xm7 xm10 xm11 xk6 xk7 xk3 xk4 xk5
     xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xsn4 xsp4 xsn5 xsp5 xsn6 xsp6
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
@@ -21,9 +21,9 @@ set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 x
 # dummy at each edge of the bank
 # a plate larger than the generator's 30 um is split into equal halves
 set cap_order {
-    xcc3 xcc4 xcc1 xcc2
+    xcc3 xcc4 xcc1 xcc2 xcf xcx
     dummy xc1a xc1.1 xc1b xc2a xc2 xc2b xc2c xc1c xc1.2 dummy
-    xca1 xca2
+    xca1 xca2 xdn xdp
 }
 
 # the c2 units sit above the z cascodes to keep z1 short
