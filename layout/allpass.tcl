@@ -2,7 +2,6 @@ set root [pwd]
 set output [file join $root build layout allpass.gds]
 
 # device row from the left, pieces of split devices in common-centroid order
-# devices not named here follow in netlist order, so that a new device is still drawn
 set row_order {
     xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xpd8 xmb7 xmb8 xpd7
     xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
@@ -189,14 +188,94 @@ foreach piece $cap_order {
         lappend caps $piece
     }
 }
-foreach piece [concat $row_order [dict keys $pieces]] {
-    if {![dict exists $pieces $piece] || [lsearch $row $piece] >= 0 || [lsearch $caps $piece] >= 0} {
+foreach piece $row_order {
+    if {[dict exists $pieces $piece]} {
+        lappend row $piece
+    }
+}
+
+proc signal_nets {piece} {
+    set nets {}
+    foreach net [dict get [lindex [dict get $::pieces $piece] 0] nets] {
+        if {$net ni {vdda vssa} && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+proc model_of {piece} {
+    return [dict get [lindex [dict get $::pieces $piece] 0] model]
+}
+
+# whether a piece may go in right after position j, splitting no quad, no group of capacitors on
+# one top plate net and not the bank
+proc cut_ok {order j} {
+    set dummies [lsearch -all $order dummy]
+    if {[llength $dummies] >= 2 && $j >= [lindex $dummies 0] && $j < [lindex $dummies end]} {
+        return 0
+    }
+    set left [lindex $order $j]
+    set right [lindex $order [expr {$j + 1}]]
+    if {$right eq "" || $left eq "dummy" || $right eq "dummy"} {
+        return 1
+    }
+    if {[model_of $left] eq "cap_cmim" && [model_of $right] eq "cap_cmim"} {
+        return [expr {[lindex [dict get [lindex [dict get $::pieces $left] 0] nets] 0] ne [lindex [dict get [lindex [dict get $::pieces $right] 0] nets] 0]}]
+    }
+    set before [lmap piece [lrange $order 0 $j] {lindex [split $piece .] 0}]
+    foreach piece [lrange $order [expr {$j + 1}] end] {
+        if {[lindex [split $piece .] 0] in $before} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a piece not named above goes after the piece that shares most signal nets with it, one of its own
+# model first, outside the bank
+# a capacitor with no relative goes just left of the bank, where y1 and the icfoa's inner nodes meet,
+# and a device with none at the row's end
+proc insert_piece {order piece} {
+    set dummies [lsearch -all $order dummy]
+    set best 0
+    set anchor -1
+    set k 0
+    foreach other $order {
+        set inside [expr {[llength $dummies] >= 2 && $k >= [lindex $dummies 0] && $k <= [lindex $dummies end]}]
+        if {$other ne "dummy" && !$inside} {
+            set shared 0
+            foreach net [signal_nets $piece] {
+                if {$net in [signal_nets $other]} {
+                    incr shared
+                }
+            }
+            set score [expr {$shared > 0 ? 2 * $shared + ([model_of $other] eq [model_of $piece]) : 0}]
+            if {$score > $best} {
+                set best $score
+                set anchor $k
+            }
+        }
+        incr k
+    }
+    if {$anchor < 0} {
+        if {[model_of $piece] eq "cap_cmim" && [llength $dummies] > 0} {
+            return [linsert $order [lindex $dummies 0] $piece]
+        }
+        return [concat $order [list $piece]]
+    }
+    for {set j $anchor} {$j < [llength $order] - 1 && ![cut_ok $order $j]} {incr j} {}
+    return [linsert $order [expr {$j + 1}] $piece]
+}
+
+dict for {piece entry} $pieces {
+    if {$piece in $row || $piece in $caps} {
         continue
     }
-    if {[dict get [lindex [dict get $pieces $piece] 0] model] eq "cap_cmim"} {
-        lappend caps $piece
+    if {[model_of $piece] eq "cap_cmim"} {
+        set caps [insert_piece $caps $piece]
     } else {
-        lappend row $piece
+        set row [insert_piece $row $piece]
     }
 }
 
