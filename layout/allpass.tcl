@@ -274,9 +274,13 @@ dict for {piece entry} $pieces {
     }
     if {[model_of $piece] eq "cap_cmim"} {
         set caps [insert_piece $caps $piece]
+        set order $caps
     } else {
         set row [insert_piece $row $piece]
+        set order $row
     }
+    set before [lindex $order [expr {[lsearch $order $piece] - 1}]]
+    puts "note: the placement does not name $piece, which goes after [expr {$before eq "" ? "nothing" : $before}]"
 }
 
 # a range switch joins the node to a port through its channel, with its gate on a port too
