@@ -2,17 +2,16 @@ set root [pwd]
 set output [file join $root build layout allpass.gds]
 
 # device row from the left, pieces of split devices in common-centroid order
-# devices not named here follow in netlist order, so that a new device is still drawn
 set row_order {
-    xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xmb7 xmb8
+    xpd6 xmb0 xmb1 xmb6 xmb11 xmb12 xmb2 xpd3 xmb3 xmb9 xmb10 xmb4 xmb5 xpd8 xmb7 xmb8 xpd7
     xm12 xm13 xm14 xm19 xm20 xm34 xpd1 xpd4
     xm15.1 xm17.1 xm17.2 xm15.2
     xm16.1 xm18.1 xm18.2 xm16.2
-    xpd2 xpd5 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrz2 xm21 xm22 xm23 xk2
+    xpd2 xpd5 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xrf xrx xrz2 xm21 xm22 xm23 xk2
     xm37.1 xm35.1 xm35.2 xm37.2
     xrz1 xr1 xm4.1 xm5.1 xm6.1 xm6.2 xm5.2 xm4.2
     xm38.1 xm36.1 xm36.2 xm38.2
-    xk1 xm1 xm2 xm3 xra1 xra2 xm8.1 xm9.1 xm9.2 xm8.2 xm7 xm10 xm11
+    xk1 xm1 xm2 xm3 xra1 xra2 xm8.1 xm9.1 xm9.2 xm8.2 xm7 xm10 xm11 xk6 xk7 xk3 xk4 xk5
     xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xsn4 xsp4 xsn5 xsp5 xsn6 xsp6
 }
 set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 xm6 2 xm8 2 xm9 2}
@@ -21,9 +20,9 @@ set split {xm15 2 xm17 2 xm35 2 xm37 2 xm16 2 xm18 2 xm36 2 xm38 2 xm4 2 xm5 2 x
 # dummy at each edge of the bank
 # a plate larger than the generator's 30 um is split into equal halves
 set cap_order {
-    xcc3 xcc4 xcc1 xcc2
+    xcc3 xcc4 xcc1 xcc2 xcf xcx
     dummy xc1a xc1.1 xc1b xc2a xc2 xc2b xc2c xc1c xc1.2 dummy
-    xca1 xca2
+    xca1 xca2 xdn xdp
 }
 
 # the c2 units sit above the z cascodes to keep z1 short
@@ -46,11 +45,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via of the given kind centred on x y, with metal pads of w by h on both sides
-proc via {kind x y {w 0.3} {h 0.3}} {
+# via of the given kind centred on x y, with metal pads of w by h on both sides, moved by dx
+proc via {kind x y {w 0.3} {h 0.3} {dx 0.0}} {
     set layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach layer [dict get $layers $kind] {
-        rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+        rect $layer [expr {$x + $dx - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $dx + $w / 2}] [expr {$y + $h / 2}]
     }
     rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -189,15 +188,99 @@ foreach piece $cap_order {
         lappend caps $piece
     }
 }
-foreach piece [concat $row_order [dict keys $pieces]] {
-    if {![dict exists $pieces $piece] || [lsearch $row $piece] >= 0 || [lsearch $caps $piece] >= 0} {
-        continue
-    }
-    if {[dict get [lindex [dict get $pieces $piece] 0] model] eq "cap_cmim"} {
-        lappend caps $piece
-    } else {
+foreach piece $row_order {
+    if {[dict exists $pieces $piece]} {
         lappend row $piece
     }
+}
+
+proc signal_nets {piece} {
+    set nets {}
+    foreach net [dict get [lindex [dict get $::pieces $piece] 0] nets] {
+        if {$net ni {vdda vssa} && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+proc model_of {piece} {
+    return [dict get [lindex [dict get $::pieces $piece] 0] model]
+}
+
+# whether a piece may go in right after position j, splitting no quad, no group of capacitors on
+# one top plate net and not the bank
+proc cut_ok {order j} {
+    set dummies [lsearch -all $order dummy]
+    if {[llength $dummies] >= 2 && $j >= [lindex $dummies 0] && $j < [lindex $dummies end]} {
+        return 0
+    }
+    set left [lindex $order $j]
+    set right [lindex $order [expr {$j + 1}]]
+    if {$right eq "" || $left eq "dummy" || $right eq "dummy"} {
+        return 1
+    }
+    if {[model_of $left] eq "cap_cmim" && [model_of $right] eq "cap_cmim"} {
+        return [expr {[lindex [dict get [lindex [dict get $::pieces $left] 0] nets] 0] ne [lindex [dict get [lindex [dict get $::pieces $right] 0] nets] 0]}]
+    }
+    set before [lmap piece [lrange $order 0 $j] {lindex [split $piece .] 0}]
+    foreach piece [lrange $order [expr {$j + 1}] end] {
+        if {[lindex [split $piece .] 0] in $before} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a piece not named above goes after the piece that shares most signal nets with it, one of its own
+# model first, outside the bank
+# a capacitor with no relative goes just left of the bank, where y1 and the icfoa's inner nodes meet,
+# and a device with none at the row's end
+proc insert_piece {order piece} {
+    set dummies [lsearch -all $order dummy]
+    set best 0
+    set anchor -1
+    set k 0
+    foreach other $order {
+        set inside [expr {[llength $dummies] >= 2 && $k >= [lindex $dummies 0] && $k <= [lindex $dummies end]}]
+        if {$other ne "dummy" && !$inside} {
+            set shared 0
+            foreach net [signal_nets $piece] {
+                if {$net in [signal_nets $other]} {
+                    incr shared
+                }
+            }
+            set score [expr {$shared > 0 ? 2 * $shared + ([model_of $other] eq [model_of $piece]) : 0}]
+            if {$score > $best} {
+                set best $score
+                set anchor $k
+            }
+        }
+        incr k
+    }
+    if {$anchor < 0} {
+        if {[model_of $piece] eq "cap_cmim" && [llength $dummies] > 0} {
+            return [linsert $order [lindex $dummies 0] $piece]
+        }
+        return [concat $order [list $piece]]
+    }
+    for {set j $anchor} {$j < [llength $order] - 1 && ![cut_ok $order $j]} {incr j} {}
+    return [linsert $order [expr {$j + 1}] $piece]
+}
+
+dict for {piece entry} $pieces {
+    if {$piece in $row || $piece in $caps} {
+        continue
+    }
+    if {[model_of $piece] eq "cap_cmim"} {
+        set caps [insert_piece $caps $piece]
+        set order $caps
+    } else {
+        set row [insert_piece $row $piece]
+        set order $row
+    }
+    set before [lindex $order [expr {[lsearch $order $piece] - 1}]]
+    puts "note: the placement does not name $piece, which goes after [expr {$before eq "" ? "nothing" : $before}]"
 }
 
 # a range switch joins the node to a port through its channel, with its gate on a port too
@@ -432,6 +515,15 @@ proc draw_mos {piece device parts x {zone ""}} {
     set ring_top [expr {2 * $middle - $ring_bottom}]
     set gate_top [lindex $gates 0 1]
     set gate_bottom [expr {2 * $middle - $gate_top}]
+
+    # on a narrow finger the stripe via pads get low to clear the gate straps, and the pads that go on
+    # to metal3, alone on metal2, get wide for its minimum area, the last one inwards
+    set pad [expr {min(0.6, floor((2 * abs($gate_top - $middle) - 0.64) * 100 + 1e-6) / 100)}]
+    if {$pad < 0.3} {
+        error "$piece has fingers of $finger um, too narrow for a via between its gate straps"
+    }
+    set pad_width [expr {max(0.26, ceil(0.145 / $pad * 100 - 1e-6) / 100)}]
+    set pad_shift [expr {(0.26 - $pad_width) / 2}]
     foreach y [list $gate_top $gate_bottom] {
         rect metal1 [expr {[lindex $gates 0 0] - 0.23}] [expr {$y - 0.11}] [expr {[lindex $gates end 0] + 0.23}] [expr {$y + 0.11}]
     }
@@ -454,11 +546,13 @@ proc draw_mos {piece device parts x {zone ""}} {
 
         set k 0
         foreach stripe $stripes {
-            via via1 $stripe $middle 0.26 0.6
             if {$k % 2 == 0} {
+                via via1 $stripe $middle 0.26 $pad
                 rect metal2 [expr {$stripe - 0.13}] [expr {$y_outer - 0.15}] [expr {$stripe + 0.13}] $middle
             } else {
-                via via2 $stripe $middle 0.26 0.6
+                set dx [expr {$k == $ng ? $pad_shift : 0.0}]
+                via via1 $stripe $middle $pad_width $pad $dx
+                via via2 $stripe $middle $pad_width $pad $dx
                 rect metal3 [expr {$stripe - 0.13}] $middle [expr {$stripe + 0.13}] [expr {$y_inner + 0.15}]
             }
             incr k
@@ -496,11 +590,12 @@ proc draw_mos {piece device parts x {zone ""}} {
     set k 0
     foreach stripe $stripes {
         if {$k % 2 == 0} {
-            via via1 $stripe $middle 0.26 0.6
+            via via1 $stripe $middle 0.26 $pad
             rect metal2 [expr {$stripe - 0.13}] [expr {min($y_drain - 0.15, $middle)}] [expr {$stripe + 0.13}] [expr {max($y_drain + 0.15, $middle)}]
         } else {
-            via via1 $stripe $middle 0.26 0.6
-            via via2 $stripe $middle 0.26 0.6
+            set dx [expr {$k == $ng ? $pad_shift : 0.0}]
+            via via1 $stripe $middle $pad_width $pad $dx
+            via via2 $stripe $middle $pad_width $pad $dx
             rect metal3 [expr {$stripe - 0.13}] [expr {$y_source - 0.15}] [expr {$stripe + 0.13}] $middle
         }
         incr k
@@ -550,20 +645,49 @@ proc draw_resistor {piece device x} {
     return [expr {max([lindex $outer 2], $x_tail + 0.3) + $gap}]
 }
 
-# mim capacitor: bottom plate and top plate each drop to a column below the cap
+# mim capacitor: bottom plate and top plate each drop to a column below the cap, both columns
+# inside the plate; a unit with no free pair of columns there moves right, and returns by how much
 proc plan_cap {piece device x} {
     set params [dict get $device params]
     set w [value [dict get $params w]]
     set l [value [dict get $params l]]
     set plate [expr {$w + 1.2}]
     lassign [dict get $device nets] top bottom
-    set x_bottom [free_column [expr {$x + 1.0}] $bottom]
-    lappend ::columns $x_bottom
-    lappend ::cap_columns $x_bottom
-    set x_top [free_column [expr {$x + $plate - 1.7}] $top -0.3]
-    lappend ::columns $x_top
-    lappend ::cap_columns $x_top
-    return [list $piece $device $x $w $l $x_bottom $x_top]
+    for {set k 0} {$k < 400} {incr k} {
+        set moved [expr {$x + $k * 0.3}]
+        set x_bottom [column_between [expr {$moved + 1.0}] [expr {$moved + $plate - 1.0}] $bottom $::columns]
+        if {$x_bottom eq ""} {
+            continue
+        }
+        set x_top [column_between [expr {$moved + $plate - 1.7}] [expr {$moved + 1.5}] $top [concat $::columns $x_bottom]]
+        if {$x_top eq ""} {
+            continue
+        }
+        lappend ::columns $x_bottom $x_top
+        lappend ::cap_columns $x_bottom $x_top
+        return [list $piece $device $moved $w $l $x_bottom $x_top [expr {$k * 0.3}]]
+    }
+    error "no free columns under $piece"
+}
+
+# first column from start towards end that keeps its net's spacing to the columns taken, or ""
+proc column_between {start end net taken} {
+    set step [expr {$end >= $start ? 0.3 : -0.3}]
+    set steps [expr {int(floor(abs($end - $start) / 0.3 + 1e-9))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {$start + $k * $step}]
+        set clear 1
+        foreach used $taken {
+            if {abs($used - $x) < [spacing $net]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [snap $x]
+        }
+    }
+    return ""
 }
 
 proc draw_cap {plan y} {
@@ -674,9 +798,12 @@ if {[llength $cap_centre] > 0 && [llength $row_centre] > 0} {
     set shift [expr {[tcl::mathop::+ {*}$row_centre] / [llength $row_centre] - [tcl::mathop::+ {*}$cap_centre] / [llength $cap_centre]}]
 }
 set plans {}
+set push 0.0
 foreach unit $units {
     lassign $unit piece device
-    lappend plans [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift}]]
+    set plan [plan_cap $piece $device [expr {[dict get $offsets $piece] + $shift + $push}]]
+    set push [expr {$push + [lindex $plan end]}]
+    lappend plans [lrange $plan 0 end-1]
 }
 
 # neighbours that share a top plate net are joined on topmetal1 and drop one column, from the unit
