@@ -29,7 +29,7 @@ The servo first drove Q's mean to the rail. A current into Z1 raises Q's mean, b
 
 R2 share
 --------
-With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt(r - 1)) with a = C2/(C2 + Cz1), which asks for G2 = G1/a, about 1.4 G1 here, before any loss. An open-loop AC sweep of the whole loop at VC = 2.27 V found unit loop gain only with R2b's gate at 2.65 V when R2a was 1.1 R1 and R2b 0.5 R1. R2a is now 1.65 R1, which puts the balance near 0.85 VC on R2b's gate, and R2b stays at half of R1.
+With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt(r - 1)) with a = C2/(C2 + Cz1), which asks for G2 = G1/a before any loss, and the first cut's ICFOAs added the loss of X1's capacitive current on top. An open-loop AC sweep of the whole loop found unit loop gain only with far more R2 than the plan's 75% and 25% split. The netlist has R2a at 0.9 R1 (0.8/3 um, gate at VC) and R2b equal to R1 (0.9/3 um, gate from the amplitude loop), so R2 reaches 1.9 R1 in all, and R2b's gate balances near 2.3 V at the 8 MHz point (run8, tt).
 
 Amplitude loop limit cycle
 --------------------------
@@ -62,3 +62,34 @@ The first search put the open loop's zero-phase point at the target with an AC r
 Co-simulation path
 ------------------
 In a clean clone under a folder with capitals in its name, every command bench lost its sequencer. ngspice lower-cases the d_cosim argument, so the compiled sequencer was not found, and one tune run then hung instead of ending. The command benches now copy the compiled sequencer into their own run folder, run ngspice there and name it relatively, as signoff already does for plain decks.
+
+Power-down leakage of the drawn allpass
+---------------------------------------
+With the allpass extracted, pd read 3.95 uA at ff_hot (0.85 uA on the schematic). The class-AB replica gates vbn2 and vbp2 of each ICFOA and pin buffer had no power-down clamp, so after EN fell they floated down slowly, and with the extracted capacitance the ICFOA+ output pairs went on conducting for microseconds. Both gates now have clamps in every ICFOA and pin buffer, and pd reads 0.049 uA at ff_hot (pd, development run, extracted allpass).
+
+Allpass layout
+--------------
+The layout script reads the allpass and ICFOA+ netlists and draws each device with the kit's generators, so these failures were met while it was made to follow the netlist.
+
+- Magic's w is per finger and the netlist's w is the total, so split devices first came out at twice their width in LVS. The script draws w/ng.
+- The cap_cmim generator stops at 30 um a side. A larger plate is drawn as equal parts of the same total area, which LVS merges.
+- The unused gate pads of the generated transistors are under the Metal1 minimum area (M1.d). Both pad rows are strapped.
+- A TopMetal1 tab over a plate edge left a notch under 1.64 um (TM1.a), and a TopVia1 drawn 0.60 um tall gave no cut. The tab stays inside the plate and the via is 0.62 um square.
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so LVS saw no resistors. layout/resistor_marks.py adds both layers to the GDS.
+- Moving a selection in Magic left the subcells behind and the extraction then hung. Switches above the channel are placed by trial, deleted and drawn again at their final height.
+- The bottom node of an idle bank unit floats, so its wiring sits in series on Z1 or Y1. With the switches at the end of the row this was 43 to 54 fF a node; with each switch under its unit it is 13 to 21 fF.
+- The X loop's averaging node picked up 85 fF while its pair sat far from the averaging network. The pair sits beside its followers now and the node has a quiet lane.
+- On 0.5 um fingers the stripe via pads came within 0.06 um of the gate straps (M1.b, M2.b). Pad height follows the strap distance, and pads that go on to Metal3 are widened for the Metal2 minimum area.
+- A crowded column pushed a capacitor's bottom-plate column past its own plate and under another plate tied to VSSA, which shorted the averaging node in LVS. Columns are searched only under their own plate.
+
+Extracted figures of the drawn allpass (signoff extract, capacitance only, second cut of the netlists described below): X1 24 fF, Z1 53 fF, Y1 71 fF, 1.9 pF of wiring in all.
+
+Second transistor cut, not taken
+--------------------------------
+A second cut of the ICFOAs and of the amplitude loop was built and run in this revision's development, and left out because the whole circuit lost rows that the first cut meets. It is recorded here as an attempt at the rows that stay open. Every figure is schematic, from development runs of the project's benches.
+
+ICFOAs. The X loop got a feedforward of Y into the X pair's gates (10 kOhm rppd and 0.3 pF MIM into gn), the ICFOA+ a Y-to-Z cancellation of X1's capacitive current (rppd and 0.35 pF MIM into the Z cascode's source), and both ran on 2.5 uA references with ratioed mirrors, pin buffers at 40 uA. On stab loaded as the loop draws each ICFOA (R1, R2a and R2b at Vc = 1.85 V and 3.0 V, R2b's gate at both ends), the Y-to-X error at the 8 MHz load fell to 2.6% (tt), 2.9% (ss_cold) and 2.4% (ff_hot) and the residual Cx1 to within 9 fF, but the peaking rose to 1.43, 1.07 and 2.51 dB. Without the feedforward the peaking is 0.42 dB (tt) and 1.00 dB (ff_hot) and the error 6 to 8.6%, so the X loop's own gain at 8 MHz (a crossover near 100 to 130 MHz) is what limits both. Doubling the output pairs' current or the followers' cut the error by about a fifth and left ff_hot above 1 dB. The feedforward and the cancellation also put 0.7 pF on Y1, which costs tuning range.
+
+Loop on the new ICFOAs. With X1's loss gone, the first cut's R1 reached only 8.4 MHz at Vc = 3.0 V with C1 = 2 pF and 0.7 pF at Y1, so R1 went to 2.4/3 um, R2a to 1.6 um, R2b to 1.1 um and C2 to 1.25 pF. The loop then ran at 7.96 MHz at Vc = 2.43 V (tt) with READY at 2.2 us, but Q sat on the bottom rail for a third of every period from the first cycle after kick. Y1's capacitance to ground, preset at Q rather than VCM, and a Z offset of 0.24 uA leave the charge mode of C1 and C2 off centre, and the servo (at most 0.375 uA behind a 10 us filter) cannot return it within the run. Amplitudes were 326 to 732 mV and THD 28% to 32% over the three corners. A stronger or faster servo made the amplitude run away while the amplitude loop reduced gain.
+
+Amplitude loop on the first cut's ICFOAs. A linear error OTA (degenerated pair on a fifth of the rectifier taps), a filter of 0.8 MOhm rppd with both capacitors banked by RANGE, presets from VCM per range, a servo behind a 19 kHz filter and a kick that holds R1 off gave run8 overshoot of 9%, 23% and 16% (tt, ss_cold, ff_hot) and amplitudes of 458 to 500 mV, but Q's mean sat 71 to 89 mV high, READY did not rise at ff_hot, the top of the high range and the whole low range still limit-cycled, and tune had no steady point. Failures met on the way: the servo's filter started at 0 V and drifted Q by 0.28 V/us (returned to VCM and cleared at kick); R2b's gate fell from 2.33 V to 1.12 V at release through its pull-down (weak 0.5/20 um pull-downs and 23 fF of charge return from kickb); NMOS-only preset switches stopped near 2.2 V (transmission gates); the preset follower rang at 16 MHz (0.5 pF Miller capacitor); releasing with I = Q at VCM + VREF/sqrt(2) gave a radius of 0.39 V, not VREF (Q preset at VCM + 0.9 VREF).

@@ -94,6 +94,71 @@ Second review
      - QSIGN edges are counted from the moment AGOOD rises, without a window. READY rises once AGOOD has held 32 cycles and two edges were seen.
      - Icarus test of the RTL (tests), tune f_low_min_ready_us.
 
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was reviewed by reading its netlists and its sign-off waveforms. The fixes below went into this revision where a fix is named. A second cut of the ICFOAs and of the amplitude loop that addresses cases 11 to 18 was built and run but not taken, because the whole circuit lost rows the first cut meets; it is described in the design notes ("Second transistor cut, not taken"). Results are from this revision's sign-off runs, with the allpass extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run, result
+   * - 11
+     - The amplitude loop limit-cycles at VC = 3.0 V and in the low range, since its OTA slews on 0.25 uA tails and every start clips.
+     - fatal
+     - None taken. A linear loop was built in the second cut and held 8 MHz but not the range ends (design notes).
+     - tune with its amplitude gate at every corner and run2, both printing R2b's gate. Open: no steady point at VC = 3.0 V or in the low range.
+   * - 12
+     - The amplitude loop crosses above its ripple pole and rings after a 5% VREF step.
+     - serious
+     - None taken (second cut: 9% to 23% overshoot at 8 MHz on the first cut's ICFOAs).
+     - run8 agc_overshoot_pct and tune's project row tune_agc_overshoot at its four points. Open: 126% tt, 274% ss_cold, 62% ff_hot.
+   * - 13
+     - The servo's saturating pair detunes the loop, and the open-loop Vc search misses the oscillation by 7% to 16%.
+     - serious
+     - The Vc search now closes on the oscillation with up to three short runs from enable (design notes, "Vc search"). The servo is unchanged.
+     - Project rows run8_frequency and run2_frequency. Open: 7.70 MHz tt, 6.90 MHz ss_cold, 7.67 MHz ff_hot, where the frequency does not follow VC monotonically.
+   * - 14
+     - R1 and R2 pinch off at the peak below VC of about 2.2 V, so the frequency and the envelope change with amplitude there.
+     - serious
+     - None taken in this revision.
+     - tune's steady-amplitude points at VC = 1.85 V. The high range holds there at tt and ff_hot (3.24 MHz and 3.88 MHz, 459 to 541 mV); the low range does not.
+   * - 15
+     - THD at 8 MHz is almost all HD2, from the Y-to-X error, the cascodes and the pin buffers near slew.
+     - serious
+     - run8 and run2 print THD at the core nodes and at the pins with HD2 and HD3 apart. The second cut's feedforward brought the error to 2.4% to 2.9% but raised the peaking (design notes).
+     - run8 thd_pct, hd2_pct, thd_core_pct. Open: 4.3% tt, 3.5% ss_cold, 6.0% ff_hot, HD2 at the core as at the pins.
+   * - 16
+     - The quiescent current is 1.22 mA against the 1.0 mA row.
+     - serious
+     - None taken; the second cut's 2.5 uA references saved about 170 uA but did not land.
+     - active idd_ma at tt. Open: 1.23 mA.
+   * - 17
+     - The ICFOA+ Z copy carries X1's capacitive current, and extraction moves Cx1 and Cz1.
+     - serious
+     - The allpass is drawn with X1 and Z1 short (24 fF and 53 fF of wiring) and enters every whole-circuit run extracted. C2 stays at 0.62 pF: a 0.58 pF trial balanced I and Q at ss_cold but raised both to 560 mV and READY to 5.08 us (run8, development run). The cancellation in the ICFOA+ is in the second cut only.
+     - run8 amp_i_mv and amp_q_mv on the extracted allpass, ap8 amp_i_mv.
+   * - 18
+     - Kick leaves a radius of 0.35 V, and the amplitude falls to 0.03 to 0.13 V before it regrows.
+     - serious
+     - None taken. run8 and run2 print radius_kick_mv and amp_min_after_kick_mv.
+     - run8: radius 363 mV tt, 366 mV ss_cold, 336 mV ff_hot, smallest amplitude after kick 69, 31 and 116 mV.
+   * - 19
+     - tune's frequency rows pass on unsteady oscillations.
+     - serious
+     - tune prints a point's frequency only when both outputs stay within 450 to 550 mV through its window.
+     - tune at every corner: the frequency rows at VC = 3.0 V and in the low range now fail with the amplitude rows.
+   * - 20
+     - stab loads the X loop with a resistor that is not the integrator's, and never visits the range ends.
+     - minor
+     - stab loads each ICFOA as the loop draws it: the ICFOA+ with R1, C1 and C2, the ICFOA- fed by W1 with R2a and R2b, both pin buffers into 2 pF, at VC = 1.85 V and 3.0 V with R2b's gate at 1.4 V and VDDA - 0.4 V, and at the loop's 8 MHz point.
+     - stab icfoa_peak_db at every corner. Open: 1.55 dB tt, 1.84 dB ss_cold, 1.91 dB ff_hot (the old bench read 0.54 dB to 1.30 dB).
+
 Runs outside CI
 ---------------
 

@@ -15,7 +15,7 @@ xm5 da da vdda vdda sg13_hv_pmos w=2u l=2u
 xm6 vg da vdda vdda sg13_hv_pmos w=2u l=2u
 
 * loop filter, zero and ripple pole
-xrz vg vf vssa rhigh w=0.5u l=244u                        $ 390 kOhm proportional path
+xrz vg vf vssa rhigh w=0.5u l=244u                        $ 0.66 MOhm of body at 1360 Ohm a square, proportional path
 xcf vf vssa cap_cmim w=32.7u l=32.7u                      $ 1.6 pF, integral zero at a quarter of the crossover
 xcp vg vssa cap_cmim w=8.2u l=8.2u                        $ 0.1 pF, ripple pole at four times the crossover
 xcpa vg pa cap_cmim w=14.1u l=14.1u                       $ low range quadruples the ripple pole, the integrator stays for speed
