@@ -15,13 +15,13 @@ build/rtl/qosc_seq.vvp: rtl/qosc_seq.sv
 test: build
 	tclsh tests/run.tcl
 
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-main: build
+main: build layout
 	signoff sim $(CONFIG) run8 --corner tt
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
 
 pending:
@@ -41,7 +41,7 @@ r1open: build
 # each block's shortest bench at the crossings, every corner of a bench at once; outside CI
 CROSSING_BENCHES ?= stab startup rect phase_ac run8 tune
 
-crossings: build
+crossings: build layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim bench/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log || exit 1; \

@@ -670,20 +670,23 @@ proc plan_cap {piece device x} {
     error "no free columns under $piece"
 }
 
+# a column keeps its net's spacing to every column taken
+proc column_clear {x net taken} {
+    foreach used $taken {
+        if {abs($used - $x) < [spacing $net]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # first column from start towards end that keeps its net's spacing to the columns taken, or ""
 proc column_between {start end net taken} {
     set step [expr {$end >= $start ? 0.3 : -0.3}]
     set steps [expr {int(floor(abs($end - $start) / 0.3 + 1e-9))}]
     for {set k 0} {$k <= $steps} {incr k} {
         set x [expr {$start + $k * $step}]
-        set clear 1
-        foreach used $taken {
-            if {abs($used - $x) < [spacing $net]} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
+        if {[column_clear $x $net $taken]} {
             return [snap $x]
         }
     }
@@ -718,14 +721,7 @@ proc draw_cap {plan y} {
 proc free_column {x net {step 0.3}} {
     global columns
     for {set k 0} {$k < 200} {incr k} {
-        set clear 1
-        foreach used $columns {
-            if {abs($used - $x) < [spacing $net]} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
+        if {[column_clear $x $net $columns]} {
             return [snap $x]
         }
         set x [expr {$x + $step}]

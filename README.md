@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This is the first transistor cut: every block exists as transistors and the whole circuit runs at the typical corner. The results below are schematic figures. Rows that are not met stand in `signoff/pending` with their reason.
+This revision is the first transistor cut with its allpass stage drawn. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The circuit runs at 8 MHz at every corner, but its amplitude loop does not hold at the top of each range or in the low range, and THD, settling, AGC overshoot, active current and ICFOA peaking miss their rows. Every row that is not met stands in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
@@ -73,25 +73,30 @@ The model, the sequencer's bench around the model, the flow, phase noise and pus
 
 ## Set-up and use
 
-`signoff` is a tool that this project needs: it runs the benches at every corner and judges them against the specification's limits. Its last line gives the verdict, and only SIGNOFF PASS is signed off. The project also uses ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog 13, Tcl 8.6 and yosys, all present on the development machines.
+`signoff` is a tool that this project needs: it runs the benches at every corner and judges them against the specification's limits. Its last line gives the verdict, and only SIGNOFF PASS is signed off. The project also uses ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Magic 8.3 for the layout, KLayout's Python (`PYTHON_EXE`) for the project's own rule scripts, Icarus Verilog 13, Tcl 8.6 and yosys, all present on the development machines.
 
 | command | what it does |
 |---|---|
-| `make main` | builds the sequencer and runs the whole oscillator at tt (bench run8), printing its figures |
-| `make test` | runs the measurement and sequencer tests; the last line reads `N passed, N failed` |
+| `make main` | builds the sequencer and the allpass layout and runs the whole oscillator at tt (bench run8), printing its figures |
+| `make test` | runs the measurement, rule-script and sequencer tests; the last line reads `N passed, N failed` |
+| `make layout` | draws the allpass into build/layout/allpass.gds from its netlists |
+| `make rules` | the project's own LU.b and wide-metal spacing counts on the drawn allpass |
 | `make bench BENCH=tune CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/qosc.toml`, every bench at every corner |
+| `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make r1open` | run8's whole circuit with R1 left open in a patched copy, outside CI |
 
-`.ci/run` installs make and Tcl, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`.
 
-## Layout
+## Repository
 
 | folder | holds |
 |---|---|
 | ip/ | one block a file; qosc is the top netlist |
 | rtl/ | the sequencer qosc_seq |
-| bench/ | one deck or command bench for each row family |
-| tcl/ | measurements, the Vc search and the bench driver |
-| tests/ | tests of the Tcl and the RTL |
-| signoff/ | configuration, the copy of the locked limits, the pending list |
+| layout/ | the Magic Tcl script that draws the allpass, and the GDS layer fix-up it calls |
+| bench/ | one deck or command bench for each row family, the crossings configuration |
+| tcl/ | measurements, the Vc search, the bench driver and the own rule scripts |
+| tests/ | tests of the Tcl, the rule scripts and the RTL, planted faults in tests/faults/ |
+| signoff/ | configurations, the copies of the locked limits, the pending list |
 | doc/ | design review, design notes |
