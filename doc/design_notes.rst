@@ -82,7 +82,7 @@ The layout script reads the allpass and ICFOA+ netlists and draws each device wi
 - On 0.5 um fingers the stripe via pads came within 0.06 um of the gate straps (M1.b, M2.b). Pad height follows the strap distance, and pads that go on to Metal3 are widened for the Metal2 minimum area.
 - A crowded column pushed a capacitor's bottom-plate column past its own plate and under another plate tied to VSSA, which shorted the averaging node in LVS. Columns are searched only under their own plate.
 
-Extracted figures of the drawn allpass (signoff extract, capacitance only, second cut of the netlists described below): X1 24 fF, Z1 53 fF, Y1 71 fF, 1.9 pF of wiring in all.
+Extracted wiring of the drawn allpass (signoff extract, capacitance only, development run): X1 25 fF, Z1 55 fF, Y1 67 fF, Q 159 fF and I 34 fF with this revision's netlists, and X1 24 fF, Z1 53 fF and Y1 71 fF with the second cut's larger ICFOA+ described below.
 
 Second transistor cut, not taken
 --------------------------------

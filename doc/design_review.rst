@@ -137,11 +137,11 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
      - The quiescent current is 1.22 mA against the 1.0 mA row.
      - serious
      - None taken; the second cut's 2.5 uA references saved about 170 uA but did not land.
-     - active idd_ma at tt. Open: 1.23 mA.
+     - active idd_ma at tt. Open: 1.24 mA.
    * - 17
      - The ICFOA+ Z copy carries X1's capacitive current, and extraction moves Cx1 and Cz1.
      - serious
-     - The allpass is drawn with X1 and Z1 short (24 fF and 53 fF of wiring) and enters every whole-circuit run extracted. C2 stays at 0.62 pF: a 0.58 pF trial balanced I and Q at ss_cold but raised both to 560 mV and READY to 5.08 us (run8, development run). The cancellation in the ICFOA+ is in the second cut only.
+     - The allpass is drawn with X1 and Z1 short (25 fF and 55 fF of wiring) and enters every whole-circuit run extracted. C2 stays at 0.62 pF: a 0.58 pF trial balanced I and Q at ss_cold but raised both to 560 mV and READY to 5.08 us (run8, development run). The cancellation in the ICFOA+ is in the second cut only.
      - run8 amp_i_mv and amp_q_mv on the extracted allpass, ap8 amp_i_mv.
    * - 18
      - Kick leaves a radius of 0.35 V, and the amplitude falls to 0.03 to 0.13 V before it regrows.

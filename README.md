@@ -45,31 +45,44 @@ This revision is the first transistor cut with its allpass stage drawn. Every bl
 
 ## Results
 
-All figures are schematic, from `signoff run signoff/qosc.toml` on this revision's development machine (8 cores, 11 minutes). tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
+Figures are from a clean-clone `bash .ci/run` of this revision on its development machine (8 cores, 28 minutes of wall time, 160 minutes of processor time). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
 
-| row | limit | tt | ss_cold | ff_hot | run | status |
-|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 3.52 us | 4.32 us | 3.68 us | run8 | met |
-| settling, 8 MHz | at most 3 us | 2.13 us | 3.39 us | 2.54 us | run8 | missed at ss_cold |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 516 / 513 mV | 535 / 515 mV | 520 / 528 mV | run8 | met |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.15 deg | 1.04 deg | 0.32 deg | run8 | met |
-| THD, 8 MHz | at most 2% | 3.83% | 2.76% | 5.50% | run8 | missed |
-| AGC overshoot, 5% VREF step | at most 25% | 110% | 157% | 70% | run8 | missed |
-| settling, 2 MHz | at most 10 us | none | none | none | run2 | missed: the low range's amplitude loop does not settle |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 967 / 1380 mV | 997 / 1199 mV | 1019 / 1592 mV | run2 | missed |
-| THD, 2 MHz | at most 2% | 23% | 32% | 18% | run2 | missed |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 3.37 MHz | 2.38 MHz | 4.02 MHz | tune | met |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | 5.83 MHz | 11.57 MHz | 12.49 MHz | tune | missed: no steady amplitude there |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.75 MHz | none | 0.83 MHz | tune | missed at ss_cold |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | 2.62 MHz | 3.02 MHz | 3.50 MHz | tune | missed at tt |
-| I/Q phase sigma, open loop | at most 1 deg | 0.24 deg (30 samples) | | | phase_ac | met |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.39 mA | | | active | missed |
-| powered down, CLK running | at most 2 uA | | | 0.85 uA | pd | met |
-| ICFOA peaking | at most 1 dB | 0.54 dB | 0.84 dB | 1.30 dB | stab | missed at ff_hot |
-| bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | met |
-| sequencer reset, unknown outputs | 0 | 0 | | | seq | met |
+| row | limit | tt | ss_cold | ff_hot | bench | view | status |
+|---|---|---|---|---|---|---|---|
+| EN to READY, 8 MHz | at most 5 us | 3.76 us | 4.80 us | 3.88 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 2.60 us | 4.06 us | 2.74 us | run8 | schematic, allpass extracted | missed at ss_cold |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 504 / 533 mV | 535 / 552 mV | 499 / 551 mV | run8 | schematic, allpass extracted | Q missed at ss_cold and ff_hot |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.56 deg | 0.97 deg | 0.12 deg | run8 | schematic, allpass extracted | met |
+| THD (HD2), 8 MHz | at most 2% | 4.33% (4.28%) | 3.45% (3.41%) | 5.97% (5.84%) | run8 | schematic, allpass extracted | missed |
+| AGC overshoot, 5% VREF step | at most 25% | 126% | 274% | 62% | run8 | schematic, allpass extracted | missed |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 7.70 MHz | 6.90 MHz | 7.67 MHz | run8 | schematic, allpass extracted | missed |
+| settling, 2 MHz | at most 10 us | none | none | none | run2 | schematic, allpass extracted | missed: the low range's amplitude loop does not settle |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 989 / 1398 mV | none | none | run2 | schematic, allpass extracted | missed |
+| THD, 2 MHz | at most 2% | 37% | none | none | run2 | schematic, allpass extracted | missed |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 3.24 MHz | 2.28 MHz | 3.88 MHz | tune | schematic, allpass extracted | met, steady 459 to 541 mV |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
+| I/Q phase sigma, open loop | at most 1 deg | 0.43 deg (30 samples) | | | phase_ac | schematic | met |
+| rectifier amplitude, every sample | 450 to 550 mV | 456 to 558 mV (30 samples) | | | rect | schematic | missed at 1 sample |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.24 mA | | | active | schematic, allpass extracted | missed |
+| powered down, CLK running | at most 2 uA | | | 0.049 uA | pd | schematic, allpass extracted | met |
+| ICFOA peaking, loop loads | at most 1 dB | 1.55 dB | 1.84 dB | 1.91 dB | stab | schematic | missed |
+| bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
+| sequencer reset, unknown outputs | 0 | 0 | | | seq | RTL | met |
+| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 599 mV | 645 mV | 562 mV | ap8 | extracted | missed |
 
-The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the layout of the allpass, the planted faults and the crossings. A whole-circuit run at 8 MHz (run8: the Vc search and a 7.4 us transient) took 2.3 to 4.8 minutes on one thread in this revision's runs. The whole sign-off took 11 minutes of wall time on 8 cores (67 minutes of processor time).
+Amplitude Q at 8 MHz met its row on the schematic with wire estimates (515 to 528 mV) and misses it by 2 mV with the allpass extracted. The stab bench now loads each ICFOA as the loop draws it, at both ends of VC and of R2b's gate; the old bench read 0.54 dB to 1.30 dB. The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the crossings and the datasheet.
+
+## Drawn allpass
+
+| figure | value | run |
+|---|---|---|
+| DRC errors (kit's KLayout deck) | 0 | signoff run signoff/allpass.toml |
+| LVS | match | signoff run signoff/allpass.toml |
+| area | 75,110 um2 | signoff run signoff/allpass.toml |
+| LU.b and wide-metal spacing, own scripts | 0 and 0 | rules bench |
+| wiring capacitance of X1, Z1, Y1, Q, I | 25, 55, 67, 159 and 34 fF | signoff extract, development run |
 
 ## Set-up and use
 
