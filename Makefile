@@ -44,7 +44,8 @@ CROSSING_BENCHES ?= stab startup rect phase_ac run8 tune
 crossings: build layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim bench/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log || exit 1; \
+		signoff sim bench/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; status=$$?; \
+		cat build/crossings/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # the drawn allpass and the project's own rule counts on it
