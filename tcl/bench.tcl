@@ -299,6 +299,17 @@ proc bench::radius {wave when} {
     expr {hypot($i, $q)}
 }
 
+# en rising at enable, and vref stepping up by 5% at step (held at 0.5 V with no step)
+
+proc bench::stimulus {enable {step ""}} {
+    if {$step eq ""} {
+        set level 0.5
+    } else {
+        set level "pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
+    }
+    return "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 $level"
+}
+
 # enable, settle, then a 5% step of vref
 
 proc bench::run_from_enable {name title target range timing search} {
@@ -306,9 +317,7 @@ proc bench::run_from_enable {name title target range timing search} {
     set vc [tune_vc $name $target $range $search]
     figure vc_v $vc
 
-    set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})
-vvref vrefs 0 pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
-    set wave [whole $name $title $vc $range $stop $extra $tstep]
+    set wave [whole $name $title $vc $range $stop [stimulus $enable $step] $tstep]
     set ready [logic_rise $wave v(ready) $enable]
     if {$ready eq "" || $ready >= $step - $enable} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
@@ -415,13 +424,7 @@ proc bench::overshoot {wave frequency step stop window} {
 proc bench::fixed_vc_deck {name vc range timing} {
     set step ""
     dict with timing {}
-    if {$step eq ""} {
-        set level 0.5
-    } else {
-        set level "pwl(0 0.5 $step 0.5 [expr {$step + 1e-9}] 0.525)"
-    }
-    set extra "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 $level"
-    whole_deck $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop $extra $tstep
+    whole_deck $name "$name: free-running at vc = $vc V, $range range" $vc $range $stop [stimulus $enable $step] $tstep
 }
 
 proc bench::fixed_vc_result {name timing} {
