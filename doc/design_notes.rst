@@ -63,6 +63,10 @@ Co-simulation path
 ------------------
 In a clean clone under a folder with capitals in its name, every command bench lost its sequencer. ngspice lower-cases the d_cosim argument, so the compiled sequencer was not found, and one tune run then hung instead of ending. The command benches now copy the compiled sequencer into their own run folder, run ngspice there and name it relatively, as signoff already does for plain decks.
 
+Timestep too small in the low range
+-----------------------------------
+run2 at ss_cold stopped in its second search run with "timestep too small" at 5.47 us. The nodes that moved fastest at that instant were the latch nodes of AGOOD's low comparator, which flipped from 0 V to 0.83 V with no capacitance on them but the devices' own. Every latch and gate node of AGOOD now carries a 3 fF wire estimate, and the same deck then ran to its end (run2_search2 at ss_cold rerun by hand with the estimates, 2.4 minutes).
+
 Power-down leakage of the drawn allpass
 ---------------------------------------
 With the allpass extracted, pd read 3.95 uA at ff_hot (0.85 uA on the schematic). The class-AB replica gates vbn2 and vbp2 of each ICFOA and pin buffer had no power-down clamp, so after EN fell they floated down slowly, and with the extracted capacitance the ICFOA+ output pairs went on conducting for microseconds. Both gates now have clamps in every ICFOA and pin buffer, and pd reads 0.049 uA at ff_hot (pd, development run, extracted allpass).

@@ -79,4 +79,26 @@ xm77 qn ena vdda vdda sg13_hv_pmos w=1u l=0.4u
 xm78 qsign qn vssa vssa sg13_hv_nmos w=2u l=0.45u
 xm79 qsign qn vdda vdda sg13_hv_pmos w=4u l=0.4u
 
+* wire estimates on the latches, which also bound their regeneration for the simulator
+cw1 lx vssa 3f
+cw2 lo vssa 3f
+cw3 lc vssa 3f
+cw4 lok vssa 3f
+cw5 lsx vssa 3f
+cw6 lso vssa 3f
+cw7 hx vssa 3f
+cw8 ho vssa 3f
+cw9 hc vssa 3f
+cw10 hok vssa 3f
+cw11 hsx vssa 3f
+cw12 hso vssa 3f
+cw13 an vssa 3f
+cw14 qx vssa 3f
+cw15 qo vssa 3f
+cw16 qc vssa 3f
+cw17 qok vssa 3f
+cw18 qsx vssa 3f
+cw19 qso vssa 3f
+cw20 qn vssa 3f
+
 .ends

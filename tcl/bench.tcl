@@ -5,6 +5,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable dir
     variable runs 0
+    variable tran_seconds ""
 
     # pins, core nodes, the amplitude loop's r2b gate and filter node, logic and supplies
     variable saved {v(outi) v(outq) v(xdut.i) v(xdut.q) v(xdut.vcm) v(xdut.vg) v(xdut.xagc.vf)
@@ -181,6 +182,7 @@ set wr_singlescale
 set wr_vecnames
 save [join $saved]
 tran $step $stop uic
+rusage trantime
 wrdata $name.txt [join $saved]
 .endc"
     set file [deck $name $title $body]
@@ -190,7 +192,10 @@ wrdata $name.txt [join $saved]
 
 proc bench::whole {name title vc range stop extra {step 1n}} {
     variable dir
-    ngspice [whole_deck $name $title $vc $range $stop $extra $step]
+    variable tran_seconds
+    set log [lindex [ngspice [whole_deck $name $title $vc $range $stop $extra $step]] 0]
+    set tran_seconds ""
+    regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> tran_seconds
     return [measure::read_wave [file join $dir $name.txt]]
 }
 
@@ -318,6 +323,12 @@ proc bench::run_from_enable {name title target range timing search} {
     figure vc_v $vc
 
     set wave [whole $name $title $vc $range $stop [stimulus $enable $step] $tstep]
+    variable tran_seconds
+    if {$tran_seconds eq ""} {
+        puts stderr "ngspice gave no transient analysis time for $name"
+    } else {
+        figure tran_s $tran_seconds
+    }
     set ready [logic_rise $wave v(ready) $enable]
     if {$ready eq "" || $ready >= $step - $enable} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
