@@ -6,7 +6,7 @@ xtailref ptail ibias vssa vssa sg13_hv_nmos w=12u l=4u ng=3         $ 6 uA
 xtaildiode ptail ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4       $ same as each tail
 xclampsrc vclamp ptail vdda vdda sg13_hv_pmos w=5u l=16u            $ 0.5 uA, ten times the standing current
 xclampgate vclamp vclamp clampmid vssa sg13_hv_nmos w=20u l=1u ng=10  $ 10x a clamp, same density
-xclampdiode clampmid clampmid vssa vssa sg13_hv_nmos w=20u l=1u ng=10  $ 10x a rectifier diode
+xclampdiode clampmid clampmid vssa vssa sg13_hv_nmos w=40u l=2u ng=10  $ 10x a rectifier diode
 
 * enable kick
 * the falling enab steps the tail gate most of the way down, so the tails
@@ -23,13 +23,13 @@ xtaili1 i_src_a ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4        $ 6 uA, satu
 xtaili2 i_src_b ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4
 xpairi1 i_node_a i i_src_a i_src_a sg13_hv_pmos w=8u l=1u           $ own well, 2/gm near r/4, the same in the replica
 xpairi2 i_node_b vcm i_src_b i_src_b sg13_hv_pmos w=8u l=1u
-xdegi i_src_a i_src_b vssa rppd w=0.5u l=325u                       $ 167 kohm, 3 uA at 0.5 V
+xdegi i_src_a i_src_b vssa rppd w=0.5u l=315u                       $ 3% under the replica, for the current the node capacitance loses
 xsinki1 i_node_a ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3     $ 3% over the tail ratio, cancels its channel-length error
 xsinki2 i_node_b ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3
-xdiodei1 i_node_a i_node_a vssa vssa sg13_hv_nmos w=2u l=1u         $ small, node capacitance sets the 8 MHz error
-xdiodei2 i_node_b i_node_b vssa vssa sg13_hv_nmos w=2u l=1u
-xmirrori1 i_mirror_a i_node_a vssa vssa sg13_hv_nmos w=2u l=1u      $ matches xdiodei1
-xmirrori2 i_mirror_b i_node_b vssa vssa sg13_hv_nmos w=2u l=1u
+xdiodei1 i_node_a i_node_a vssa vssa sg13_hv_nmos w=4u l=2u         $ 8 um2 against mismatch, its capacitance costs 3% at 8 MHz
+xdiodei2 i_node_b i_node_b vssa vssa sg13_hv_nmos w=4u l=2u
+xmirrori1 i_mirror_a i_node_a vssa vssa sg13_hv_nmos w=4u l=2u      $ matches xdiodei1
+xmirrori2 i_mirror_b i_node_b vssa vssa sg13_hv_nmos w=4u l=2u
 xcascodei1 psum vclamp i_mirror_a vssa sg13_hv_nmos w=2u l=0.5u     $ holds the mirror drain near the node voltage
 xcascodei2 psum vclamp i_mirror_b vssa sg13_hv_nmos w=2u l=0.5u
 xclampi1 psum vclamp i_node_a vssa sg13_hv_nmos w=2u l=1u           $ one tenth of xclampgate
@@ -40,13 +40,13 @@ xtailq1 q_src_a ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4
 xtailq2 q_src_b ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4
 xpairq1 q_node_a q q_src_a q_src_a sg13_hv_pmos w=8u l=1u
 xpairq2 q_node_b vcm q_src_b q_src_b sg13_hv_pmos w=8u l=1u
-xdegq q_src_a q_src_b vssa rppd w=0.5u l=325u
+xdegq q_src_a q_src_b vssa rppd w=0.5u l=315u
 xsinkq1 q_node_a ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3
 xsinkq2 q_node_b ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3
-xdiodeq1 q_node_a q_node_a vssa vssa sg13_hv_nmos w=2u l=1u
-xdiodeq2 q_node_b q_node_b vssa vssa sg13_hv_nmos w=2u l=1u
-xmirrorq1 q_mirror_a q_node_a vssa vssa sg13_hv_nmos w=2u l=1u
-xmirrorq2 q_mirror_b q_node_b vssa vssa sg13_hv_nmos w=2u l=1u
+xdiodeq1 q_node_a q_node_a vssa vssa sg13_hv_nmos w=4u l=2u
+xdiodeq2 q_node_b q_node_b vssa vssa sg13_hv_nmos w=4u l=2u
+xmirrorq1 q_mirror_a q_node_a vssa vssa sg13_hv_nmos w=4u l=2u
+xmirrorq2 q_mirror_b q_node_b vssa vssa sg13_hv_nmos w=4u l=2u
 xcascodeq1 psum vclamp q_mirror_a vssa sg13_hv_nmos w=2u l=0.5u
 xcascodeq2 psum vclamp q_mirror_b vssa sg13_hv_nmos w=2u l=0.5u
 xclampq1 psum vclamp q_node_a vssa sg13_hv_nmos w=2u l=1u
@@ -65,13 +65,13 @@ xtailr1 r_src_a ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4
 xtailr2 r_src_b ptail vdda vdda sg13_hv_pmos w=16u l=4u ng=4
 xpairr1 r_node_a ref_high r_src_a r_src_a sg13_hv_pmos w=8u l=1u
 xpairr2 r_node_b ref_low r_src_b r_src_b sg13_hv_pmos w=8u l=1u
-xdegr r_src_a r_src_b vssa rppd w=0.5u l=325u
+xdegr r_src_a r_src_b vssa rppd w=0.5u l=325u                       $ 167 kohm, 3 uA at 0.5 V
 xsinkr1 r_node_a ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3
 xsinkr2 r_node_b ibias vssa vssa sg13_hv_nmos w=12.4u l=4u ng=3
-xdioder1 r_node_a r_node_a vssa vssa sg13_hv_nmos w=2u l=1u
-xdioder2 r_node_b r_node_b vssa vssa sg13_hv_nmos w=2u l=1u
-xmirrorr1 r_mirror_a r_node_a vssa vssa sg13_hv_nmos w=2u l=1u
-xmirrorr2 r_mirror_b r_node_b vssa vssa sg13_hv_nmos w=2u l=1u
+xdioder1 r_node_a r_node_a vssa vssa sg13_hv_nmos w=4u l=2u
+xdioder2 r_node_b r_node_b vssa vssa sg13_hv_nmos w=4u l=2u
+xmirrorr1 r_mirror_a r_node_a vssa vssa sg13_hv_nmos w=4u l=2u
+xmirrorr2 r_mirror_b r_node_b vssa vssa sg13_hv_nmos w=4u l=2u
 xcascoder1 prep vclamp r_mirror_a vssa sg13_hv_nmos w=2u l=0.5u
 xcascoder2 prep vclamp r_mirror_b vssa sg13_hv_nmos w=2u l=0.5u
 xclampr1 prep vclamp r_node_a vssa sg13_hv_nmos w=2u l=1u
