@@ -1,15 +1,16 @@
 ap8: allpass stage driven at q with 500 mV and 8 MHz, i loaded as in the loop
+.include $ROOT/ip/integrator.spice
 .include $ROOT/ip/icfoa_n.spice
 .include $ROOT/ip/servo.spice
 .include $ROOT/ip/pinbuf.spice
 .param vcset=2.3
 xdut q i z1 vc vcm ib1 vdda 0 0 vdda kick vdda 0 allpass
 
-* i's loads: the integrator's input with r2a and r2b, a pin buffer into 2 pF, the rectifier's gate
-xin i x2 vcm w2 vcm ib2 vdda 0 vdda 0 icfoa_n
-xr2a i vc x2 0 sg13_hv_nmos w=0.8u l=3u
-xr2b i vg x2 0 sg13_hv_nmos w=0.9u l=3u
-cw2 w2 0 0.2p
+* i's loads: the loop's integrator with its output held at vcm on its own source, a pin
+* buffer into 2 pF, the rectifier's gate
+xint i q2 vc vg vcm ib2 vdda 0 0 0 vdda vcm vdda 0 integrator
+vz2 xint.z2 0 0.8
+cq2 q2 0 0.2p
 xbuf i outi ib3 vdda 0 vdda 0 pinbuf
 cpin outi 0 2p
 crect i 0 20f

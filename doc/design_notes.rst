@@ -51,6 +51,10 @@ Rectifier offset
 ----------------
 Each rectifier side compares its pair current with a 10 uA sink. Channel-length modulation makes the PMOS tails a few percent stronger than the sinks, so every side leaks a small excess. With a one-channel replica the sum read 36% high. The replica now has two channels, which carry the same offsets, each weighted 2/pi. A 5% trim of their degeneration covers the current lost near the zero crossings. The sum equals the replica within 2.3% at tt, ss_cold and ff_hot for an amplitude of 0.5 V.
 
+Allpass bench and VCM
+---------------------
+ap8 first loaded I with the integrator's ICFOA- whose Z output was tied to the bench's VCM node, which is fed through 1 kOhm. The integrator's output current then swung VCM by about 0.1 V at 8 MHz, and through the ICFOA+'s reference the stage read I 15% to 25% above the loop's. Driven with the loop's own Q waveform from a run8 run, the bench gave I/Q = 1.11 where the loop had 0.93, and 0.95 once Z2 was held by a source of its own. ap8 now loads I with the loop's integrator, its Z2 held at 0.8 V on its own source (ap8 and run8 at tt, development runs, allpass extracted).
+
 Rectifier mismatch
 ------------------
 With 30 fixed-seed mismatch samples the rect bench put the amplitude between 456 mV and 558 mV (sigma 23.5 mV, tt), so one sample missed the 10% window. Runs with the mismatch switched off in all devices but one group (15 seeds a group, tt, development runs) gave a sigma of 20.8 mV for the node diodes and their mirrors, 6.7 mV for the sinks and 2 to 3 mV or less for every other group. The diodes and mirrors went from 2/1 um to 4/2 um, which raised the amplitude by 3% at 8 MHz through their capacitance, and the sum channels' degeneration was shortened by 3% to bring it back. The same bench now reads 485 mV to 536 mV (sigma 13.7 mV).
