@@ -1,58 +1,100 @@
-.subckt agc vsum vrep vc vcm vref kick kickb rng rngb ibias vdda vssa vg vqpre
+.subckt agc vsum vrep vc vcm vref kick kickb rng rngb ibias ena vdda vssa vg vqpre servoen
 
 * bias
 xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference
 xmb1 pb ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb2 pb pb vdda vdda sg13_hv_pmos w=12u l=2u
+xmb3 pb ena vdda vdda sg13_hv_pmos w=0.5u l=0.5u          $ off when powered down
 
-* error ota, degenerated for 0.9 uS
-xm1 s1 ibias vssa vssa sg13_hv_nmos w=0.4u l=8u           $ 0.25 uA tails cap the drive at 0.2 V on vg
-xm2 s2 ibias vssa vssa sg13_hv_nmos w=0.4u l=8u
-xrs s1 s2 vssa rhigh w=0.5u l=300u                        $ 1 MOhm, amplitude loop crossover near 1 MHz at 8 MHz
-xm3 da vrep s1 vssa sg13_hv_nmos w=4u l=1u
-xm4 vg vsum s2 vssa sg13_hv_nmos w=4u l=1u
-xm5 da da vdda vdda sg13_hv_pmos w=2u l=2u
-xm6 vg da vdda vdda sg13_hv_pmos w=2u l=2u
+* taps at a fifth of the sum and the replica
+* equal loads on both, so the ratio that sets the amplitude is kept
+xdsum1 vsum sumtap vssa rhigh w=0.5u l=736u               $ 2 MOhm
+xdsum2 sumtap vssa vssa rhigh w=0.5u l=184u
+xdrep1 vrep reptap vssa rhigh w=0.5u l=736u
+xdrep2 reptap vssa vssa rhigh w=0.5u l=184u
 
-* loop filter, zero and ripple pole
-xrz vg vf vssa rhigh w=0.5u l=244u                        $ 0.66 MOhm of body at 1360 Ohm a square, proportional path
-xcf vf vssa cap_cmim w=32.7u l=32.7u                      $ 1.6 pF, integral zero at a quarter of the crossover
-xcp vg vssa cap_cmim w=8.2u l=8.2u                        $ 0.1 pF, ripple pole at four times the crossover
-xcpa vg pa cap_cmim w=14.1u l=14.1u                       $ low range quadruples the ripple pole, the integrator stays for speed
+* error ota, degenerated pair, linear past +/-100% of amplitude error
+xm1 sa pb vdda vdda sg13_hv_pmos w=1.2u l=2u              $ 1 uA tails
+xm2 sb pb vdda vdda sg13_hv_pmos w=1.2u l=2u
+xrs1 sa rs vssa rppd w=0.5u l=150u                        $ 0.16 MOhm in all
+xrs2 rs sb vssa rppd w=0.5u l=150u
+xm3 na reptap sa sa sg13_hv_pmos w=4u l=2u
+xm4 nb sumtap sb sb sg13_hv_pmos w=4u l=2u
+xm5 na na vssa vssa sg13_hv_nmos w=4u l=8u ng=4
+xm6 nb nb vssa vssa sg13_hv_nmos w=4u l=8u ng=4
+xm7 vg na vssa vssa sg13_hv_nmos w=1u l=8u                $ a quarter, 0.2 uS from the sum
+xm8 pd nb vssa vssa sg13_hv_nmos w=1u l=8u
+xm9 pd pd vdda vdda sg13_hv_pmos w=2u l=8u
+xm10 vg pd vdda vdda sg13_hv_pmos w=2u l=8u
+
+* loop filter, zero and ripple pole, both capacitors banked by range
+* crossover 0.35 MHz at 8 MHz, zero at a quarter and ripple pole at four times it
+xrz1 vg rz1 vssa rppd w=0.5u l=380u                       $ 0.8 MOhm in all
+xrz2 rz1 rz2 vssa rppd w=0.5u l=380u
+xrz3 rz2 rz3 vssa rppd w=0.5u l=380u
+xrz4 rz3 vf vssa rppd w=0.5u l=380u
+xcf vf vssa cap_cmim w=28.3u l=28.3u                      $ 1.2 pF
+xcp vg vssa cap_cmim w=11.5u l=11.5u                      $ 0.2 pF
+xcfa vf fa cap_cmim w=31u l=31u                           $ 2.2 times in all, the low range's envelope gain is about half
+xcpa vg pa cap_cmim w=12.6u l=12.6u
+xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
 xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
-* filter preset through a follower, 0.95 vc in the high range and 0.75 vc in the low range
+* filter preset, the balance of r2b's gate in each range
+* the high range balances near a fixed level and the low range in proportion
+* to vc, so gout is 2.87 vcm or 0.83 vc
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
 xkd4 vc kickb dt vdda sg13_hv_pmos w=2u l=0.45u            $ passes vc up to 3.0 V
-xrd1 dt taphigh vssa rhigh w=0.5u l=31u                   $ 2 MOhm string, taps at 0.95 vc and 0.75 vc
-xrd2 taphigh taplow vssa rhigh w=0.5u l=125u
-xrd3 taplow vssa vssa rhigh w=0.5u l=469u
-xst1 taphigh rng tap vdda sg13_hv_pmos w=1u l=0.45u      $ pmos selects, the taps sit at 1.5 V to 3.0 V
-xst2 taplow rngb tap vdda sg13_hv_pmos w=1u l=0.45u
-xm11 t1s pb vdda vdda sg13_hv_pmos w=48u l=2u ng=2        $ 40 uA, fast start of the follower
-xm10 t1s kickb t1 vdda sg13_hv_pmos w=4u l=0.45u          $ preset amplifiers draw current only during kick
-xm12 t1 t1 vssa vssa sg13_hv_nmos w=16u l=2u
-xm13 tg t1 vssa vssa sg13_hv_nmos w=8u l=2u               $ 20 uA tail
-xm14 ga gout tg vssa sg13_hv_nmos w=8u l=1u
-xm15 gb tap tg vssa sg13_hv_nmos w=8u l=1u
-xm16 ga ga vdda vdda sg13_hv_pmos w=8u l=1u
-xm17 gb ga vdda vdda sg13_hv_pmos w=8u l=1u
-xm18 gout gb vdda vdda sg13_hv_pmos w=40u l=0.5u ng=4     $ sources 0.3 mA into the filter during kick
-xm19 gout t1 vssa vssa sg13_hv_nmos w=24u l=2u ng=2   $ 60 uA, discharges the filter from an earlier run
-xcg gb gout cap_cmim w=10u l=10u
-xkg2 gout kick vf vssa sg13_hv_nmos w=8u l=0.45u
+xrd1 dt taplow vssa rhigh w=0.5u l=444u                   $ 1.7 MOhm string, tap at 0.289 vc
+xrd2 taplow vssa vssa rhigh w=0.5u l=180.5u
+xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
+xst2 taplow rng tap vssa sg13_hv_nmos w=1u l=0.45u
+xrg1 gout gfb vssa rhigh w=0.5u l=237.4u                  $ 0.348 of gout, from a 1 MOhm string
+xrg2 gfb vssa vssa rhigh w=0.5u l=126.6u                  $ left on at release, a switched divider drags gout down as kick falls
+xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the divider against the pair's gate
 
-* q preset, vcm + vref/sqrt(2) through a gain of 1.707
+* preset amplifier, pmos pair for taps near vcm
+* kickb rises before kick falls, so the amplifiers are switched by a local
+* inverter of kick and keep driving vg and vf until the pass gates are open
+xrl1 release kick vssa vssa sg13_hv_nmos w=1u l=0.45u
+xrl2 release kick vdda vdda sg13_hv_pmos w=2u l=0.4u
+xm11 t1s pb vdda vdda sg13_hv_pmos w=24u l=2u             $ 20 uA tail
+xm12 t1s release tp vdda sg13_hv_pmos w=4u l=0.45u          $ preset amplifiers draw current only during kick
+xm15 ga gfb tp tp sg13_hv_pmos w=8u l=1u
+xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
+xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
+xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
+xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u         $ holds the output device off outside kick
+xm14 t2s pb vdda vdda sg13_hv_pmos w=120u l=2u ng=4       $ 0.1 mA pull-up, charges the low range's 5 pF in 0.1 us
+xm20 t2s release gout vdda sg13_hv_pmos w=8u l=0.45u
+xm19 gout gb vssa vssa sg13_hv_nmos w=16u l=0.5u ng=2
+xcg gb gout cap_cmim w=18.3u l=18.3u                      $ 0.5 pF, the output pole sits on the filter capacitors
+xkg1 gout kick vf vssa sg13_hv_nmos w=8u l=0.45u
+xkg2 gout release vf vdda sg13_hv_pmos w=8u l=0.45u          $ an nmos alone stops near 2.2 V
+xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg too, it supplies the charge of r2b's gate at release
+xkg4 gout release vg vdda sg13_hv_pmos w=8u l=0.45u
+xkc release vg cap_cmim w=1.5u l=1.5u                      $ 3.4 fF, returns the charge of the gates that open as kick falls
+
+* q preset, vcm + 0.95 vref through a gain of 1.95
+* the shorted state lies inside the final circle, so q starts above vref/sqrt(2)
 xkd2 vcm kick qa vssa sg13_hv_nmos w=1u l=0.45u
 xkd3 vref kick qb vssa sg13_hv_nmos w=1u l=0.45u
-xrq1 qa qin vssa rhigh w=0.5u l=283u                      $ 0.83 MOhm and 1.17 MOhm weigh vcm and vref 1 to 0.707
-xrq2 qb qin vssa rhigh w=0.5u l=400u
-xm21 tqs pb vdda vdda sg13_hv_pmos w=96u l=2u ng=4      $ single-stage ota, 80 uA slews 8 pF of c3 in 0.1 us
-xm20 tqs kickb tq vdda sg13_hv_pmos w=8u l=0.45u
-xm22 qc qin tq tq sg13_hv_pmos w=16u l=1u ng=2
-xm23 vqpre qfb tq tq sg13_hv_pmos w=16u l=1u ng=2
-xm24 qc qc vssa vssa sg13_hv_nmos w=8u l=1u
-xm25 vqpre qc vssa vssa sg13_hv_nmos w=8u l=1u
-xrf1 vqpre qfb vssa rhigh w=0.5u l=141u                   $ 0.707 to 1 feedback
+xrq1 qa qin vssa rhigh w=0.5u l=333u                      $ weighs vcm and vref 1 to 0.95
+xrq2 qb qin vssa rhigh w=0.5u l=350u
+xm21 tqs pb vdda vdda sg13_hv_pmos w=96u l=2u ng=4        $ single-stage ota, 80 uA slews 8 pF of c3 in 0.1 us
+xm22 tqs release tq vdda sg13_hv_pmos w=8u l=0.45u
+xm23 qc qin tq tq sg13_hv_pmos w=16u l=1u ng=2
+xm24 vqpre qfb tq tq sg13_hv_pmos w=16u l=1u ng=2
+xm25 qc qc vssa vssa sg13_hv_nmos w=8u l=1u
+xm26 vqpre qc vssa vssa sg13_hv_nmos w=8u l=1u
+xrf1 vqpre qfb vssa rhigh w=0.5u l=190u                   $ 0.95 to 1 feedback
 xrf2 qfb vssa vssa rhigh w=0.5u l=200u
+
+* servo enable, low during kick so that the servo's filter restarts from vcm
+xse1 servoenb ena vdda vdda sg13_hv_pmos w=1u l=0.4u
+xse2 servoenb kickb vdda vdda sg13_hv_pmos w=1u l=0.4u
+xse3 servoenb ena servomid vssa sg13_hv_nmos w=1u l=0.45u
+xse4 servomid kickb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xse5 servoen servoenb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xse6 servoen servoenb vdda vdda sg13_hv_pmos w=2u l=0.4u
 .ends

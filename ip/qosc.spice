@@ -14,11 +14,11 @@ xbias ena enab vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda vssa bias
 * oscillator core
 xap q i z1 vc vcm ib1 ena enab rng rngb kick vdda vssa allpass
 xint i q vc vg vcm ib2 ena enab rng kick kickb vpre vdda vssa integrator
-xservo q vcm z1 ib8 ena vdda vssa servo
+xservo q vcm z1 ib8 servoen vdda vssa servo
 
 * amplitude loop
 xrect i q vcm vref ib5 ena enab vsum vrep vhi vlo vdda vssa rectifier
-xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 vdda vssa vg vpre agc
+xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 ena vdda vssa vg vpre servoen agc
 xagood vsum vhi vlo q vcm ib7 ena enab vdda vssa agood qsign agood
 
 * pin buffers
