@@ -1,10 +1,12 @@
-.subckt agc vsum vrep vc vcm vref kick kickb rng rngb ibias ena vdda vssa vg vqpre servoen
+.subckt agc vsum vrep vc vcm vref kick kickb rng rngb ibias ena enab vdda vssa vg vqpre servoen
 
 * bias
 xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference
 xmb1 pb ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb2 pb pb vdda vdda sg13_hv_pmos w=12u l=2u
 xmb3 pb ena vdda vdda sg13_hv_pmos w=0.5u l=0.5u          $ off when powered down
+xoffg vg enab vssa vssa sg13_hv_nmos w=0.5u l=2u          $ long, its leakage would bias the 0.2 uS error pair
+xofff vf enab vssa vssa sg13_hv_nmos w=0.5u l=2u
 
 * taps at a fifth of the sum and the replica
 * equal loads on both, so the ratio that sets the amplitude is kept
@@ -35,22 +37,22 @@ xrz3 rz2 rz3 vssa rppd w=0.5u l=380u
 xrz4 rz3 vf vssa rppd w=0.5u l=380u
 xcf vf vssa cap_cmim w=28.3u l=28.3u                      $ 1.2 pF
 xcp vg vssa cap_cmim w=11.5u l=11.5u                      $ 0.2 pF
-xcfa vf fa cap_cmim w=31u l=31u                           $ 2.2 times in all, the low range's envelope gain is about half
-xcpa vg pa cap_cmim w=12.6u l=12.6u
+xcfa vf fa cap_cmim w=43.2u l=43.2u                       $ 4 pF in all, the envelope lags by half a period at 2 MHz
 xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
-xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * filter preset, the balance of r2b's gate in each range
-* the high range balances near a fixed level and the low range in proportion
-* to vc, so gout is 2.87 vcm or 0.83 vc
+* the high range balances near 2.3 V and lower at both ends, the low range in
+* proportion to vc. gout is 3.25 vcm - 0.15 vc in the high range and 0.81 vc in
+* the low range, each at or below the balance where the envelope grows fastest.
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
-xkd4 vc kickb dt vdda sg13_hv_pmos w=2u l=0.45u            $ passes vc up to 3.0 V
-xrd1 dt taplow vssa rhigh w=0.5u l=444u                   $ 1.7 MOhm string, tap at 0.289 vc
-xrd2 taplow vssa vssa rhigh w=0.5u l=180.5u
+xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u          $ passes vc up to 3.0 V, until kick has fallen
+xrd1 dt taplow vssa rhigh w=0.5u l=440u                   $ 1.7 MOhm string, tap at 0.296 vc
+xrd2 taplow vssa vssa rhigh w=0.5u l=185u
 xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
 xst2 taplow rng tap vssa sg13_hv_nmos w=1u l=0.45u
-xrg1 gout gfb vssa rhigh w=0.5u l=237.4u                  $ 0.348 of gout, from a 1 MOhm string
-xrg2 gfb vssa vssa rhigh w=0.5u l=126.6u                  $ left on at release, a switched divider drags gout down as kick falls
+xrg1 gout gfb vssa rhigh w=0.5u l=228.6u
+xrg2 gfb vssa vssa rhigh w=0.5u l=109u                    $ left on at release, a switched divider drags gout down as kick falls
+xrg3 dt gfb vssa rhigh w=0.5u l=1524u                     $ takes 0.15 vc off the high range's preset
 xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the divider against the pair's gate
 
 * preset amplifier, pmos pair for taps near vcm
@@ -65,7 +67,7 @@ xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
 xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u         $ holds the output device off outside kick
-xm14 t2s pb vdda vdda sg13_hv_pmos w=120u l=2u ng=4       $ 0.1 mA pull-up, charges the low range's 5 pF in 0.1 us
+xm14 t2s pb vdda vdda sg13_hv_pmos w=160u l=2u ng=4       $ 0.13 mA pull-up, charges the low range's 4 pF in the kick
 xm20 t2s release gout vdda sg13_hv_pmos w=8u l=0.45u
 xm19 gout gb vssa vssa sg13_hv_nmos w=16u l=0.5u ng=2
 xcg gb gout cap_cmim w=18.3u l=18.3u                      $ 0.5 pF, the output pole sits on the filter capacitors
@@ -75,19 +77,19 @@ xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg too, it supplies 
 xkg4 gout release vg vdda sg13_hv_pmos w=8u l=0.45u
 xkc release vg cap_cmim w=1.5u l=1.5u                      $ 3.4 fF, returns the charge of the gates that open as kick falls
 
-* q preset, vcm + 0.95 vref through a gain of 1.95
+* q preset, vcm + 0.85 vref through a gain of 1.85
 * the shorted state lies inside the final circle, so q starts above vref/sqrt(2)
 xkd2 vcm kick qa vssa sg13_hv_nmos w=1u l=0.45u
 xkd3 vref kick qb vssa sg13_hv_nmos w=1u l=0.45u
-xrq1 qa qin vssa rhigh w=0.5u l=333u                      $ weighs vcm and vref 1 to 0.95
-xrq2 qb qin vssa rhigh w=0.5u l=350u
+xrq1 qa qin vssa rhigh w=0.5u l=314u                      $ weighs vcm and vref 1 to 0.85
+xrq2 qb qin vssa rhigh w=0.5u l=369u
 xm21 tqs pb vdda vdda sg13_hv_pmos w=96u l=2u ng=4        $ single-stage ota, 80 uA slews 8 pF of c3 in 0.1 us
 xm22 tqs release tq vdda sg13_hv_pmos w=8u l=0.45u
 xm23 qc qin tq tq sg13_hv_pmos w=16u l=1u ng=2
 xm24 vqpre qfb tq tq sg13_hv_pmos w=16u l=1u ng=2
 xm25 qc qc vssa vssa sg13_hv_nmos w=8u l=1u
 xm26 vqpre qc vssa vssa sg13_hv_nmos w=8u l=1u
-xrf1 vqpre qfb vssa rhigh w=0.5u l=190u                   $ 0.95 to 1 feedback
+xrf1 vqpre qfb vssa rhigh w=0.5u l=170u                   $ 0.85 to 1 feedback
 xrf2 qfb vssa vssa rhigh w=0.5u l=200u
 
 * servo enable, low during kick so that the servo's filter restarts from vcm

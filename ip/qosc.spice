@@ -18,7 +18,7 @@ xservo q vcm z1 ib8 servoen vdda vssa servo
 
 * amplitude loop
 xrect i q vcm vref ib5 ena enab vsum vrep vhi vlo vdda vssa rectifier
-xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 ena vdda vssa vg vpre servoen agc
+xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 ena enab vdda vssa vg vpre servoen agc
 xagood vsum vhi vlo q vcm ib7 ena enab vdda vssa agood qsign agood
 
 * pin buffers
