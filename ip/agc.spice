@@ -11,7 +11,7 @@ xofff vf enab vssa vssa sg13_hv_nmos w=0.5u l=2u
 * taps at a fifth of the sum and the replica
 * equal loads on both, so the ratio that sets the amplitude is kept
 xdsum1 vsum sumtap vssa rhigh w=0.5u l=736u               $ 2 MOhm
-xdsum2 sumtap vssa vssa rhigh w=0.5u l=184u
+xdsum2 sumtap vssa vssa rhigh w=0.5u l=177.4u             $ 3% under the replica's tap, centres i and q about 500 mV
 xdrep1 vrep reptap vssa rhigh w=0.5u l=736u
 xdrep2 reptap vssa vssa rhigh w=0.5u l=184u
 
@@ -42,16 +42,16 @@ xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
 
 * filter preset, the balance of r2b's gate in each range
 * the high range balances near 2.3 V and lower at both ends, the low range in
-* proportion to vc. gout is 3.25 vcm - 0.15 vc in the high range and 0.81 vc in
+* proportion to vc. gout is 3.35 vcm - 0.15 vc in the high range and 0.80 vc in
 * the low range, each at or below the balance where the envelope grows fastest.
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
 xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u          $ passes vc up to 3.0 V, until kick has fallen
-xrd1 dt taplow vssa rhigh w=0.5u l=440u                   $ 1.7 MOhm string, tap at 0.296 vc
-xrd2 taplow vssa vssa rhigh w=0.5u l=185u
+xrd1 dt taplow vssa rhigh w=0.5u l=447.8u                 $ 1.7 MOhm string, tap at 0.284 vc
+xrd2 taplow vssa vssa rhigh w=0.5u l=177.2u
 xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
 xst2 taplow rng tap vssa sg13_hv_nmos w=1u l=0.45u
 xrg1 gout gfb vssa rhigh w=0.5u l=228.6u
-xrg2 gfb vssa vssa rhigh w=0.5u l=109u                    $ left on at release, a switched divider drags gout down as kick falls
+xrg2 gfb vssa vssa rhigh w=0.5u l=103.9u                  $ left on at release, a switched divider drags gout down as kick falls
 xrg3 dt gfb vssa rhigh w=0.5u l=1524u                     $ takes 0.15 vc off the high range's preset
 xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the divider against the pair's gate
 
