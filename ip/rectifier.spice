@@ -12,6 +12,7 @@ xclampdiode clampmid clampmid vssa vssa sg13_hv_nmos w=20u l=1u ng=10  $ 10x a r
 * the falling enab steps the tail gate most of the way down, so the tails
 * do not wait on 6 uA slewing the gates of ten long pmos
 xtailkick ptail enab cap_cmim w=16u l=16u                           $ 0.38 pf
+xclampkick vclamp ena cap_cmim w=7.3u l=7.3u                        $ 80 ff, the clamp gates would take 0.4 us on their 0.5 ua
 
 * rectifier cells
 * each pair side feeds its node 6 uA +/- v/r, and a matched sink takes the 6 uA
@@ -114,5 +115,5 @@ xofftail ptail ena vdda vdda sg13_hv_pmos w=1u l=0.5u               $ small, hol
 xoffsum psum ena vdda vdda sg13_hv_pmos w=1u l=0.5u
 xoffrep prep ena vdda vdda sg13_hv_pmos w=1u l=0.5u
 xoffbias ibias enab vssa vssa sg13_hv_nmos w=1u l=0.5u
-xoffclamp vclamp enab vssa vssa sg13_hv_nmos w=1u l=0.5u
+xoffclamp vclamp enab vssa vssa sg13_hv_nmos w=0.5u l=4u          $ weak, so it does not drain the enable kick
 .ends
