@@ -23,19 +23,19 @@ xm2 pb ibias vssa vssa sg13_hv_nmos w=1.2u l=4u           $ 1.5 uA
 xm3 pb pb vdda vdda sg13_hv_pmos w=3u l=4u
 xm4 pb ena vdda vdda sg13_hv_pmos w=0.5u l=0.5u           $ off when powered down
 
-* degenerated pair, linear for 0.2 V of offset on q's mean
+* degenerated pair, linear for 0.4 V of offset on q's mean
 xm5 sa pb vdda vdda sg13_hv_pmos w=3u l=4u
 xm6 sb pb vdda vdda sg13_hv_pmos w=3u l=4u
-xrs1 sa rs vssa rhigh w=0.5u l=28u                        $ 0.15 MOhm in all
-xrs2 rs sb vssa rhigh w=0.5u l=28u
+xrs1 sa rs vssa rhigh w=0.5u l=56u                        $ 0.3 MOhm in all
+xrs2 rs sb vssa rhigh w=0.5u l=56u
 xm7 na vcm sa sa sg13_hv_pmos w=4u l=2u
 xm8 nb qf sb sb sg13_hv_pmos w=4u l=2u
 
-* output at one to one, about 5 uS in all
+* output at a half, about 1.5 uS in all
 xm9 na na vssa vssa sg13_hv_nmos w=4u l=8u ng=4
 xm10 nb nb vssa vssa sg13_hv_nmos w=4u l=8u ng=4
-xm11 z1 na vssa vssa sg13_hv_nmos w=4u l=8u ng=4
-xm12 pd nb vssa vssa sg13_hv_nmos w=4u l=8u ng=4
+xm11 z1 na vssa vssa sg13_hv_nmos w=2u l=8u
+xm12 pd nb vssa vssa sg13_hv_nmos w=2u l=8u
 xm13 pd pd vdda vdda sg13_hv_pmos w=2u l=4u
 xm14 z1 pd vdda vdda sg13_hv_pmos w=2u l=4u
 .ends
