@@ -9,7 +9,7 @@ xoffg vg enab vssa vssa sg13_hv_nmos w=0.5u l=2u          $ long, its leakage wo
 xofff vf enab vssa vssa sg13_hv_nmos w=0.5u l=2u
 
 * taps at a fifth of the sum and the replica
-* equal loads on both, so the ratio that sets the amplitude is kept
+* equal loads on both, so the loading does not move the amplitude
 xdsum1 vsum sumtap vssa rhigh w=0.5u l=736u               $ 2 MOhm
 xdsum2 sumtap vssa vssa rhigh w=0.5u l=177.4u             $ 3% under the replica's tap, centres i and q about 500 mV
 xdrep1 vrep reptap vssa rhigh w=0.5u l=736u
@@ -29,15 +29,16 @@ xm8 pd nb vssa vssa sg13_hv_nmos w=1u l=8u
 xm9 pd pd vdda vdda sg13_hv_pmos w=2u l=8u
 xm10 vg pd vdda vdda sg13_hv_pmos w=2u l=8u
 
-* loop filter, zero and ripple pole, both capacitors banked by range
-* crossover 0.35 MHz at 8 MHz, zero at a quarter and ripple pole at four times it
+* loop filter, zero at 0.17 MHz and ripple pole at 1.2 MHz in the high range
+* the low range's integrating capacitor moves its zero to 0.05 MHz, because the
+* envelope there lags the gate by about half a period
 xrz1 vg rz1 vssa rppd w=0.5u l=380u                       $ 0.8 MOhm in all
 xrz2 rz1 rz2 vssa rppd w=0.5u l=380u
 xrz3 rz2 rz3 vssa rppd w=0.5u l=380u
 xrz4 rz3 vf vssa rppd w=0.5u l=380u
 xcf vf vssa cap_cmim w=28.3u l=28.3u                      $ 1.2 pF
 xcp vg vssa cap_cmim w=11.5u l=11.5u                      $ 0.2 pF
-xcfa vf fa cap_cmim w=43.2u l=43.2u                       $ 4 pF in all, the envelope lags by half a period at 2 MHz
+xcfa vf fa cap_cmim w=43.2u l=43.2u                       $ 4 pF in all
 xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
 
 * filter preset, the balance of r2b's gate in each range
@@ -45,7 +46,7 @@ xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
 * proportion to vc. gout is 3.35 vcm - 0.15 vc in the high range and 0.80 vc in
 * the low range, each at or below the balance where the envelope grows fastest.
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
-xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u          $ passes vc up to 3.0 V, until kick has fallen
+xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u         $ passes vc up to 3.0 V, until kick has fallen
 xrd1 dt taplow vssa rhigh w=0.5u l=447.8u                 $ 1.7 MOhm string, tap at 0.284 vc
 xrd2 taplow vssa vssa rhigh w=0.5u l=177.2u
 xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
@@ -61,21 +62,21 @@ xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the 
 xrl1 release kick vssa vssa sg13_hv_nmos w=1u l=0.45u
 xrl2 release kick vdda vdda sg13_hv_pmos w=2u l=0.4u
 xm11 t1s pb vdda vdda sg13_hv_pmos w=24u l=2u             $ 20 uA tail
-xm12 t1s release tp vdda sg13_hv_pmos w=4u l=0.45u          $ preset amplifiers draw current only during kick
+xm12 t1s release tp vdda sg13_hv_pmos w=4u l=0.45u        $ preset amplifiers draw current only during kick
 xm15 ga gfb tp tp sg13_hv_pmos w=8u l=1u
 xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
 xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
-xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u         $ holds the output device off outside kick
+xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u       $ holds the output device off outside kick
 xm14 t2s pb vdda vdda sg13_hv_pmos w=160u l=2u ng=4       $ 0.13 mA pull-up, charges the low range's 4 pF in the kick
 xm20 t2s release gout vdda sg13_hv_pmos w=8u l=0.45u
 xm19 gout gb vssa vssa sg13_hv_nmos w=16u l=0.5u ng=2
 xcg gb gout cap_cmim w=18.3u l=18.3u                      $ 0.5 pF, the output pole sits on the filter capacitors
 xkg1 gout kick vf vssa sg13_hv_nmos w=8u l=0.45u
-xkg2 gout release vf vdda sg13_hv_pmos w=8u l=0.45u          $ an nmos alone stops near 2.2 V
+xkg2 gout release vf vdda sg13_hv_pmos w=8u l=0.45u        $ an nmos alone stops near 2.2 V
 xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg too, it supplies the charge of r2b's gate at release
 xkg4 gout release vg vdda sg13_hv_pmos w=8u l=0.45u
-xkc release vg cap_cmim w=1.5u l=1.5u                      $ 3.4 fF, returns the charge of the gates that open as kick falls
+xkc release vg cap_cmim w=1.5u l=1.5u                     $ 3.4 fF, returns the charge of the gates that open as kick falls
 
 * q preset, vcm + 0.85 vref through a gain of 1.85
 * the shorted state lies inside the final circle, so q starts above vref/sqrt(2)
