@@ -1,19 +1,19 @@
 .subckt icfoa_p y x z w vcm ibias ena enab vdda vssa
 
 * bias
-xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference, long for matching
-xmb1 pb ibias vssa vssa sg13_hv_nmos w=4u l=2u
-xmb2 pb pb vdda vdda sg13_hv_pmos w=12u l=2u              $ pmos reference, 0.25 V vdsat for the tails
-xmb3 vbn2 pb vdda vdda sg13_hv_pmos w=12u l=2u
-xmb4 na na vssa vssa sg13_hv_nmos w=2.5u l=0.5u           $ translinear replica, output pairs at 40 uA
-xmb5 vbn2 vbn2 na vssa sg13_hv_nmos w=2u l=0.5u
-xmb6 vbp2 ibias vssa vssa sg13_hv_nmos w=4u l=2u
-xmb7 pa pa vdda vdda sg13_hv_pmos w=7.5u l=0.5u
-xmb8 vbp2 vbp2 pa vdda sg13_hv_pmos w=6u l=0.5u
-xmb9 vcn pb vdda vdda sg13_hv_pmos w=12u l=2u
-xmb10 vcn vcn vssa vssa sg13_hv_nmos w=1u l=2u            $ cascode gate 0.25 V above the output device's vgs
-xmb11 vcp ibias vssa vssa sg13_hv_nmos w=4u l=2u
-xmb12 vcp vcp vdda vdda sg13_hv_pmos w=1u l=1u
+xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA in, long for matching
+xmb1 pb ibias vssa vssa sg13_hv_nmos w=1u l=2u            $ references at 2.5 uA, mirrors ratioed up
+xmb2 pb pb vdda vdda sg13_hv_pmos w=3u l=2u               $ pmos reference, 0.25 V vdsat for the tails
+xmb3 vbn2 pb vdda vdda sg13_hv_pmos w=3u l=2u
+xmb4 na na vssa vssa sg13_hv_nmos w=1.25u l=0.5u          $ translinear replica, output pairs at 40 uA
+xmb5 vbn2 vbn2 na vssa sg13_hv_nmos w=0.5u l=0.5u
+xmb6 vbp2 ibias vssa vssa sg13_hv_nmos w=1u l=2u
+xmb7 pa pa vdda vdda sg13_hv_pmos w=1.88u l=0.5u
+xmb8 vbp2 vbp2 pa vdda sg13_hv_pmos w=1.5u l=0.5u
+xmb9 vcn pb vdda vdda sg13_hv_pmos w=3u l=2u
+xmb10 vcn vcn vssa vssa sg13_hv_nmos w=0.5u l=2u          $ low cascode gate keeps the z copy lower in the swing
+xmb11 vcp ibias vssa vssa sg13_hv_nmos w=1u l=2u
+xmb12 vcp vcp vdda vdda sg13_hv_pmos w=0.5u l=2u
 
 * power-down clamps
 xpd1 gp ena vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -26,16 +26,16 @@ xpd7 vbp2 ena vdda vdda sg13_hv_pmos w=1u l=0.45u           $ the replicas leave
 xpd8 vbn2 enab vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * x loop, followers average x and y against a vcm replica
-xm1 sx pb vdda vdda sg13_hv_pmos w=12u l=2u               $ 10 uA follower loads
-xm2 sy pb vdda vdda sg13_hv_pmos w=12u l=2u
-xm3 sc pb vdda vdda sg13_hv_pmos w=12u l=2u
+xm1 sx pb vdda vdda sg13_hv_pmos w=16u l=2u               $ 13 uA follower loads, their pole sets the peaking at ff_hot
+xm2 sy pb vdda vdda sg13_hv_pmos w=16u l=2u
+xm3 sc pb vdda vdda sg13_hv_pmos w=16u l=2u
 xm4 vssa x sx sx sg13_hv_pmos w=10u l=0.5u                $ followers take x and y over 0.3 V to 1.3 V
 xm5 vssa y sy sy sg13_hv_pmos w=10u l=0.5u
 xm6 vssa vcm sc sc sg13_hv_pmos w=10u l=0.5u
 xra1 sx m vssa rhigh w=0.5u l=61u                         $ 200 kOhm, under 25% current swing in the followers
 xra2 sy m vssa rhigh w=0.5u l=61u
-xca1 sx m cap_cmim w=8u l=8u                              $ equal capacitive average above the resistive one
-xca2 sy m cap_cmim w=8u l=8u
+xca1 sx m cap_cmim w=5.6u l=5.6u                          $ equal capacitive average, small for the follower pole
+xca2 sy m cap_cmim w=5.6u l=5.6u
 xm7 tn ibias vssa vssa sg13_hv_nmos w=16u l=2u            $ 40 uA tail
 xm8 u1 m tn vssa sg13_hv_nmos w=20u l=0.5u ng=2           $ pair at 1.8 V common mode
 xm9 u2 sc tn vssa sg13_hv_nmos w=20u l=0.5u ng=2
@@ -49,15 +49,15 @@ xm20 gp vbn2 gn vssa sg13_hv_nmos w=4u l=0.5u             $ floating class-ab co
 xm34 gn vbp2 gp vdda sg13_hv_pmos w=12u l=0.5u
 
 * x and z output pairs
-xm15 xn gn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2       $ 40 uA quiescent, 100 uA peak into the mos resistor
+xm15 xn gn vssa vssa sg13_hv_nmos w=20u l=0.5u ng=2       $ 40 uA quiescent, 100 uA peak, wide for the x pole
 xm16 xp gp vdda vdda sg13_hv_pmos w=30u l=0.5u ng=6
-xm35 x vcn xn vssa sg13_hv_nmos w=20u l=0.5u ng=2         $ cascodes hold x and z pairs at equal vds
+xm35 x vcn xn vssa sg13_hv_nmos w=40u l=0.5u ng=2         $ cascodes hold x and z pairs at equal vds
 xm36 x vcp xp vdda sg13_hv_pmos w=40u l=0.5u ng=4
-xm17 zn gn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2       $ copy of the x pair, iz = ix
+xm17 zn gn vssa vssa sg13_hv_nmos w=20u l=0.5u ng=2       $ copy of the x pair, iz = ix
 xm18 zp gp vdda vdda sg13_hv_pmos w=30u l=0.5u ng=6
-xm37 z vcn zn vssa sg13_hv_nmos w=20u l=0.5u ng=2         $ output resistance for the z loss budget
+xm37 z vcn zn vssa sg13_hv_nmos w=40u l=0.5u ng=2         $ output resistance for the z loss budget
 xm38 z vcp zp vdda sg13_hv_pmos w=40u l=0.5u ng=4
-xrz1 x xc vssa rppd w=1u l=14u                                 $ 4 kOhm nulling resistor, 65 degrees of margin
+xrz1 x xc vssa rppd w=1u l=14u                            $ 4 kOhm nulling resistor, longer peaks at ss_cold
 xcc1 xc gn cap_cmim w=10u l=10u                           $ miller compensation, 160 MHz loop crossover
 xcc2 xc gp cap_cmim w=10u l=10u
 
@@ -71,11 +71,11 @@ xm26 hn f1 vssa vssa sg13_hv_nmos w=4u l=0.5u             $ 20 uA class-ab branc
 xm27 e4 f2 vssa vssa sg13_hv_nmos w=4u l=0.5u
 xm28 e4 e4 vdda vdda sg13_hv_pmos w=6u l=0.5u
 xm29 hp e4 vdda vdda sg13_hv_pmos w=6u l=0.5u
-xm30 hp vbn2 hn vssa sg13_hv_nmos w=2u l=0.5u
+xm30 hp vbn2 hn vssa sg13_hv_nmos w=6u l=0.5u             $ wide, so w keeps 40 uA on the x pair's replica
 xm31 hn vbp2 hp vdda sg13_hv_pmos w=6u l=0.5u
 xm32 w hn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2        $ 40 uA quiescent into c1, c2 and the pin buffer
 xm33 w hp vdda vdda sg13_hv_pmos w=30u l=0.5u ng=6
-xrz2 w wc vssa rppd w=1u l=20u
+xrz2 w wc vssa rppd w=1u l=16u                            $ short, w peaks at ss_cold with the integrator's input as load
 xcc3 wc hn cap_cmim w=10u l=10u
 xcc4 wc hp cap_cmim w=10u l=10u
 .ends
