@@ -21,11 +21,11 @@ xpp ptatbias ptatbias vdda vdda sg13_hv_pmos w=1u l=1u      $ diode of the ptat 
 * common-mode reference
 * vcm is the ptat current times rc || rb plus the ctat diode voltage scaled by
 * rc / (rb + rc), weighted to hold 0.80 V within 10 mV over the corners
-xpo vcm ptatbias vdda vdda sg13_hv_pmos w=10u l=1u ng=10    $ 10x xpp, 23 uA
-xrc vcm vssa vssa rppd w=0.5u l=98u                         $ sets the ctat weight with rb
-xrb vcm ctat vssa rppd w=0.5u l=34u                         $ 20 kohm source at ss_cold
-xmd ctat ctat vssa vssa sg13_hv_nmos w=20u l=1u             $ weak inversion, steep ctat
-xcv vcm vssa cap_cmim w=36.5u l=36.5u                       $ 2 pf
+xpo vcm ptatbias vdda vdda sg13_hv_pmos w=2.2u l=1u ng=2    $ 2.2x xpp, 5 uA
+xrc vcm vssa vssa rppd w=0.5u l=450u                        $ sets the ctat weight with rb
+xrb vcm ctat vssa rppd w=0.5u l=156u                        $ 90 kohm source at ss_cold
+xmd ctat ctat vssa vssa sg13_hv_nmos w=4.4u l=1u            $ weak inversion, steep ctat
+xcv vcm vssa cap_cmim w=18.3u l=18.3u                       $ 0.5 pf, 40 ns with the divider at ss_cold
 
 * start-up
 * the injector pulls drive up while pbias sits more than two thresholds above
@@ -36,9 +36,9 @@ xsd injectmid injectmid drive vssa sg13_hv_nmos w=1u l=0.5u $ one more threshold
 
 * enable kick
 * the enable edge couples each slow gate line close to its running value, so
-* the core settles in tens of ns instead of slewing pbias at 5 uA
+* the core settles in tens of ns instead of slewing pbias at 5 uA. ptatbias
+* carries little gate since vcm runs at 5 uA and needs no kick
 xkc pbias enab cap_cmim w=11u l=11u                         $ 0.18 pf, 1.4 V step at 3.3 V
-xkp ptatbias enab cap_cmim w=4.5u l=4.5u                    $ 30 ff, larger overshoots vcm at ff_hot
 xkg ptatgate ena cap_cmim w=7u l=7u                         $ 74 ff
 
 * power-down
