@@ -65,7 +65,7 @@ xm42 dm dn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2
 xm46 dn vcn dm vssa sg13_hv_nmos w=40u l=0.5u ng=4
 xm43 zm dn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2
 xm44 z vcn zm vssa sg13_hv_nmos w=40u l=0.5u ng=4
-xcx y dp cap_cmim w=10u l=10u                             $ cancels the x-node capacitive current that the copy carries into z
+xcx y dp cap_cmim w=10.35u l=10.35u                       $ cancels the x-node capacitive current that the copy carries into z
 xrz1 x xc vssa rppd w=1u l=17u                            $ 4.4 kOhm nulling resistor against peaking at ff_hot
 xcc1 xc gn cap_cmim w=10u l=10u                           $ miller compensation, 160 MHz loop crossover
 xcc2 xc gp cap_cmim w=10u l=10u
