@@ -35,7 +35,7 @@ xm11 hn vbp2 hp vdda sg13_hv_pmos w=3u l=0.5u
 * output pair
 xm12 out hn vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2      $ 40 uA quiescent, 90 uA peak into 2 pF at 14 MHz
 xm13 out hp vdda vdda sg13_hv_pmos w=30u l=0.5u ng=6
-xrz out oc vssa rppd w=1u l=30u                         $ 7.8 kOhm, with the larger miller pair under 2.1 dB of peaking into 2 pF
-xcc1 oc hn cap_cmim w=9.5u l=9.5u
-xcc2 oc hp cap_cmim w=9.5u l=9.5u
+xrz out oc vssa rppd w=1u l=36u                         $ 9.4 kOhm, under 3.8 dB of peaking into 2 pF
+xcc1 oc hn cap_cmim w=8u l=8u
+xcc2 oc hp cap_cmim w=8u l=8u
 .ends
