@@ -10,10 +10,11 @@ vz1 z1 0 dc 0.8 ac 0
 cy1 y1 0 15f
 cx1 x1 0 10f
 
-* integrator icfoa fed by i, with r2a and r2b, z2 held
+* integrator icfoa fed by i, with r2a, the high range's r2c and r2b, z2 held
 vmy i y2 0
 xin y2 x2 z2 q vcm ib2 vdda 0 vdda 0 icfoa_n
-xr2a y2 vc x2 0 sg13_hv_nmos w=0.8u l=3u
+xr2a y2 vc x2 0 sg13_hv_nmos w=0.6u l=3u
+xr2c y2 vc x2 0 sg13_hv_nmos w=0.6u l=6u
 xr2b y2 vg x2 0 sg13_hv_nmos w=0.9u l=3u
 vz2 z2 0 dc 0.8 ac 0
 cx2 x2 0 10f

@@ -122,7 +122,7 @@ vcm vcm 0 0.8
 ib1 vdda ib1 10u
 ib2 vdda ib2 10u
 vvc vc 0 $vc
-vvg vg 0 [expr {0.92 * $vc}]
+vvg vg 0 $vc
 vrng rng 0 {$rng}
 vrngb rngb 0 {$rngb}
 .control
