@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was built, with its cause and the fix that went in. Figures are schematic, tt, from the development runs named.
+Each entry is a failure met while the transistor cuts were built, with its cause and the fix that went in. Figures are schematic (with the allpass extracted once it was drawn), tt unless named, from the development runs named.
 
 X loop built as a differential-difference pair
 ----------------------------------------------
@@ -9,7 +9,7 @@ The first ICFOA used the planned PMOS differential-difference amplifier, one pai
 
 X loop peaking
 --------------
-With Miller capacitors straight from X to the class-AB gates the Y-to-X response peaked by 19 dB. The mirror poles at 1 um and the X pole split too little. The mirrors went to 0.5 um, and each Miller capacitor got a 4 kOhm poly nulling resistor. The open loop now crosses at 154 MHz with 65 degrees of margin (X loaded by its MOS resistor and 30 fF).
+With Miller capacitors straight from X to the class-AB gates the Y-to-X response peaked by 19 dB. The mirror poles at 1 um and the X pole split too little. The mirrors went to 0.5 um, and each Miller capacitor got a 4 kOhm poly nulling resistor. The open loop then crossed at 154 MHz with 65 degrees of margin with X loaded by its MOS resistor and 30 fF, but stab on the loop's own loads later read 1.55 to 1.91 dB of closed-loop peaking over the three corners (the third cut's fix is under "ICFOA peaking and current").
 
 Z copy error
 ------------
@@ -29,7 +29,7 @@ The servo first drove Q's mean to the rail. A current into Z1 raises Q's mean, b
 
 R2 share
 --------
-With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt(r - 1)) with a = C2/(C2 + Cz1), which asks for G2 = G1/a before any loss, and the first cut's ICFOAs added the loss of X1's capacitive current on top. An open-loop AC sweep of the whole loop found unit loop gain only with far more R2 than the plan's 75% and 25% split. The netlist has R2a at 0.9 R1 (0.8/3 um, gate at VC) and R2b equal to R1 (0.9/3 um, gate from the amplitude loop), so R2 reaches 1.9 R1 in all, and R2b's gate balances near 2.3 V at the 8 MHz point (run8, tt).
+With C1/C2 above 2, the loop oscillates where the integrator's gain is 1/(a sqrt(r - 1)) with a = C2/(C2 + Cz1), which asks for G2 = G1/a before any loss, and the ICFOA+ adds the loss of X1's capacitive current on top. An open-loop AC sweep of the whole loop found unit loop gain only with far more R2 than the plan's 75% and 25% split. The first cut had R2a at 0.9 R1 with its gate at VC and R2b equal to R1, so R2b's gate balanced near VC in the high range and near its threshold in the low range, whose loss is four times smaller. At VC = 3.0 V that balance lay above VDDA - 0.4 V. Open-loop AC runs of the third cut (tt, ss_cold, ff_hot) put unit loop gain at an R2 width of 2.4 to 2.55 um at VC = 1.85 V, 1.8 um at 2.3 V and 1.2 to 1.4 um at 3.0 V in the high range, and 1.05 to 1.1 um in the low range. The netlist now has R2a 0.6/3 um with its gate at VC, R2c 0.6/6 um with its gate at VC in the high range only (held at VSSA in the low range and during kick), and R2b 0.9/3 um from the amplitude loop. R2b's gate balances at 2.35 V (tt), 2.31 V (ss_cold) and 2.46 V (ff_hot) at 8 MHz and at 2.05 V at 2 MHz (run8, run2 and forced-gate runs, development).
 
 Amplitude loop limit cycle
 --------------------------
@@ -105,3 +105,30 @@ ICFOAs. The X loop got a feedforward of Y into the X pair's gates (10 kOhm rppd 
 Loop on the new ICFOAs. With X1's loss gone, the first cut's R1 reached only 8.4 MHz at Vc = 3.0 V with C1 = 2 pF and 0.7 pF at Y1, so R1 went to 2.4/3 um, R2a to 1.6 um, R2b to 1.1 um and C2 to 1.25 pF. The loop then ran at 7.96 MHz at Vc = 2.43 V (tt) with READY at 2.2 us, but Q sat on the bottom rail for a third of every period from the first cycle after kick. Y1's capacitance to ground, preset at Q rather than VCM, and a Z offset of 0.24 uA leave the charge mode of C1 and C2 off centre, and the servo (at most 0.375 uA behind a 10 us filter) cannot return it within the run. Amplitudes were 326 to 732 mV and THD 28% to 32% over the three corners. A stronger or faster servo made the amplitude run away while the amplitude loop reduced gain.
 
 Amplitude loop on the first cut's ICFOAs. A linear error OTA (degenerated pair on a fifth of the rectifier taps), a filter of 0.8 MOhm rppd with both capacitors banked by RANGE, presets from VCM per range, a servo behind a 19 kHz filter and a kick that holds R1 off gave run8 overshoot of 9%, 23% and 16% (tt, ss_cold, ff_hot) and amplitudes of 458 to 500 mV, but Q's mean sat 71 to 89 mV high, READY did not rise at ff_hot, the top of the high range and the whole low range still limit-cycled, and tune had no steady point. Failures met on the way: the servo's filter started at 0 V and drifted Q by 0.28 V/us (returned to VCM and cleared at kick); R2b's gate fell from 2.33 V to 1.12 V at release through its pull-down (weak 0.5/20 um pull-downs and 23 fF of charge return from kickb); NMOS-only preset switches stopped near 2.2 V (transmission gates); the preset follower rang at 16 MHz (0.5 pF Miller capacitor); releasing with I = Q at VCM + VREF/sqrt(2) gave a radius of 0.39 V, not VREF (Q preset at VCM + 0.9 VREF).
+
+ICFOA peaking and current
+-------------------------
+The third cut runs every reference inside the ICFOAs and pin buffers at 2.5 uA through ratioed mirrors, doubles the width of the X and Z output and cascode NMOS, lowers the Z cascode's gate, shrinks the averaging capacitors and makes VCM at 5 uA. stab on the loop's own loads read 0.27, 0.88 and 0.96 dB of peaking (tt, ss_cold, ff_hot) against 1.55 to 1.91 dB before, and run8's THD at the core nodes fell from 4.4% to 1.1 to 1.8%. These failures were met on the way (stab, run8 and scratch decks, development runs, schematic).
+
+- A longer X-loop nulling resistor cut the peaking at ff_hot but made a sharp resonance near 350 MHz at ss_cold in the ICFOA+ (3.4 to 4 dB with 17 um of rppd at wcs). The ICFOA+ keeps 14 um and gets faster followers, and only the ICFOA- takes 17 um.
+- Doubling the ICFOA+'s W NMOS made W1 peak at ss_cold and dragged the X loop with it. A wider floating-control NMOS restores W's current instead.
+- The shared translinear replica dropped the W buffer's quiescent current from 42 to 36 uA after the NMOS doubling, which raised W2's impedance to 150 Ohm and its peaking to 1.3 dB at ff_hot. A 6 um floating-control NMOS restores it.
+- The lower cascode gate cut the worst Iz/Ix error at ff_hot from 24 to 28% to 12%.
+- The wider X devices added X2 capacitance, which moved the integrator's phase by 0.4 degrees and raised run8's I/Q phase error to 1.19 degrees. The Y-to-mirror capacitor went from 150 fF to 160 fF.
+- A larger Miller pair in the pin buffers cured their peaking into 2 pF but raised phase_ac's sigma to 0.50 degrees. A 9.4 kOhm nulling resistor with the first cut's 8 um pair keeps 0.43 degrees.
+- The headroom rule for an NMOS carrying signal current (Vds at least Vdsat + 50 mV with the node at 0.30 V) cannot be met by a cascoded stack at 75 uA (ICFOA+) to 110 uA (ICFOA-): the two devices' Vdsat alone add to 0.33 to 0.44 V. The worst margin went from -0.17 V to -0.04 V at ss_cold. Meeting the rule needs another Z-copy scheme.
+
+Lighter W branches and a 2.5 uA VCM replica follower were tried against the active current and dropped: W2 peaked by 4.8 dB, or by 1.54 dB with a 149 Ohm output, and the follower raised the peaking at ff_hot to 1.5 dB.
+
+Amplitude loop of the third cut
+-------------------------------
+The error amplifier is a degenerated PMOS pair (1 uA tails, 0.16 MOhm rppd) that reads a fifth of the sum and of the replica from equal rhigh dividers, so it stays linear over the whole start. The filter has a 0.79 MOhm rppd zero resistor and a 1.2 pF integrating capacitor (4 pF in the low range) with a 0.2 pF ripple capacitor. A PMOS-input amplifier presets the filter during kick to 3.35 VCM - 0.15 VC in the high range and 0.80 VC in the low range. The servo reads Q through a 19 kHz filter with a degenerated pair of about 1.5 uS, and is cleared to VCM during kick. These failures were met on the way (run8, run2 and scratch decks, development runs).
+
+- kickb rose before kick fell, so the preset's pull-up switched off while the pass gates still conducted, and its class-A output dragged vf by 0.14 V and vg by 1.1 V at release. The amplifiers and the PMOS halves of the pass gates now run from a local inverter of kick, and the preset's feedback divider stays on.
+- Strong pull-downs on the R2 gates overlapped the pass gates at release and crowbarred vg. They are 0.5/20 um now.
+- Q sits at 1.7 to 1.8 V before kick, which charged the servo's filter and drifted Q by -0.1 V/us after release. The servo is disabled and its filter cleared during kick.
+- The oscillator's own amplitude limiting makes the envelope a first-order lag, so a 2.25 pF integrating capacitor left a tail of about 5 us. It is 1.2 pF with 1.4 times the pair's transconductance.
+- The low range rang at 0.14 to 0.25 MHz (10 to 20%), since the envelope at 2 MHz lags the gate by about half a period. The low range's integrating capacitor is 4 pF with the same zero resistor.
+- The rectifier read 20 to 25% low for 1 to 2 us after enable while its clamp gates charged on 0.5 uA, and the loop wound up. An 80 fF capacitor from ena kicks the clamp gates.
+- A servo at 5 uS was unstable against C2 (Q's mean swung by 0.4 V, and run8 at ss_cold ran at 9.35 MHz with 20% THD).
+- Presets tuned for one corner miss another. R2b's balance at 8 MHz is 2.31 V (ss_cold), 2.35 V (tt) and 2.46 V (ff_hot) and does not follow VC monotonically in the high range, and any start above the balance grows into clipping within a few periods at the top of a range, after which the clipped half-cycles move Q's mean and the loop limit-cycles as in the first cut. A preset of 3.25 VCM - 0.15 VC with the sum tap 1% low kept ff_hot's Q under 550 mV but let ss_cold limit-cycle, so the netlist keeps 3.35 VCM - 0.15 VC with the tap 3% low.
