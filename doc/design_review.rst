@@ -97,7 +97,7 @@ Second review
 Review of the first transistor cut
 ----------------------------------
 
-The first transistor cut was reviewed by reading its netlists and its sign-off waveforms. The fixes below went into this revision where a fix is named. A second cut of the ICFOAs and of the amplitude loop that addresses cases 11 to 18 was built and run but not taken, because the whole circuit lost rows the first cut meets; it is described in the design notes ("Second transistor cut, not taken"). Results are from this revision's sign-off runs, with the allpass extracted.
+The first transistor cut was reviewed by reading its netlists and its sign-off waveforms. A second cut of the ICFOAs and of the amplitude loop was built and run but not taken, because the whole circuit lost rows the first cut meets (design notes, "Second transistor cut, not taken"). The third cut, in this revision, takes the ICFOA and amplitude-loop changes named below. Results are from this revision's development runs of the sign-off benches at tt, ss_cold and ff_hot, schematic with the allpass extracted.
 
 .. list-table::
    :header-rows: 1
@@ -111,53 +111,53 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
    * - 11
      - The amplitude loop limit-cycles at VC = 3.0 V and in the low range, since its OTA slews on 0.25 uA tails and every start clips.
      - fatal
-     - None taken. A linear loop was built in the second cut and held 8 MHz but not the range ends (design notes).
-     - tune with its amplitude gate at every corner and run2, both printing R2b's gate. Open: no steady point at VC = 3.0 V or in the low range.
+     - A linear error pair on a fifth of the sum and replica, both filter capacitors banked by range, a preset per range held until kick has fallen, and a share of R2 switched by RANGE so that R2b's gate balances mid-range in both ranges (design notes, "R2 share" and "Amplitude loop of the third cut").
+     - run2 now settles at every corner (4.97, 5.48 and 6.56 us). TUNE_RESULT
    * - 12
      - The amplitude loop crosses above its ripple pole and rings after a 5% VREF step.
      - serious
-     - None taken (second cut: 9% to 23% overshoot at 8 MHz on the first cut's ICFOAs).
-     - run8 agc_overshoot_pct and tune's project row tune_agc_overshoot at its four points. Open: 126% tt, 274% ss_cold, 62% ff_hot.
+     - The filter above, with a 0.79 MOhm rppd zero resistor, 1.2 pF (4 pF low range) integrating and 0.2 pF ripple capacitors.
+     - run8 agc_overshoot_pct: 6.2% tt, 38% ff_hot, and no figure at ss_cold, where Q's mean drifts down to the bottom rail after 4 us and the amplitude does not rise after the step. Open. TUNE_OVERSHOOT
    * - 13
      - The servo's saturating pair detunes the loop, and the open-loop Vc search misses the oscillation by 7% to 16%.
      - serious
-     - The Vc search now closes on the oscillation with up to three short runs from enable (design notes, "Vc search"). The servo is unchanged.
-     - Project rows run8_frequency and run2_frequency. Open: 7.70 MHz tt, 6.90 MHz ss_cold, 7.67 MHz ff_hot, where the frequency does not follow VC monotonically.
+     - Servo on a degenerated pair of about 1.5 uS behind a 19 kHz filter, cleared during kick; the Vc search closes on the oscillation with up to three short runs from enable.
+     - Project rows run8_frequency and run2_frequency, met at every corner (8.11, 8.13 and 7.98 MHz; 2.013, 2.008 and 1.983 MHz). The servo does not hold Q's mean within 50 mV: 859 to 879 mV 0.5 us after kick, and at ss_cold it drifts to 0.62 V by 7 us.
    * - 14
      - R1 and R2 pinch off at the peak below VC of about 2.2 V, so the frequency and the envelope change with amplitude there.
      - serious
      - None taken in this revision.
-     - tune's steady-amplitude points at VC = 1.85 V. The high range holds there at tt and ff_hot (3.24 MHz and 3.88 MHz, 459 to 541 mV); the low range does not.
+     - tune's steady-amplitude points at VC = 1.85 V. TUNE_LOW
    * - 15
      - THD at 8 MHz is almost all HD2, from the Y-to-X error, the cascodes and the pin buffers near slew.
      - serious
-     - run8 and run2 print THD at the core nodes and at the pins with HD2 and HD3 apart. The second cut's feedforward brought the error to 2.4% to 2.9% but raised the peaking (design notes).
-     - run8 thd_pct, hd2_pct, thd_core_pct. Open: 4.3% tt, 3.5% ss_cold, 6.0% ff_hot, HD2 at the core as at the pins.
+     - Wider X and Z output and cascode NMOS with a lower Z cascode gate, pin buffers at 40 uA; the Y-to-X error was not reduced (6.7% to 7.4% at the 8 MHz load), and the cascode rule cannot be met by a cascoded stack (design notes, "ICFOA peaking and current").
+     - run8 thd_pct at the pins 2.15%, 1.67% and 7.73%, at the core 1.43%, 1.17% and 2.03% (tt, ss_cold, ff_hot); at ff_hot Q sits at 622 mV about an 860 mV mean and the pin buffer clips its bottom. run2 thd_pct 1.58%, 1.19% and 2.23%. Open at tt and ff_hot.
    * - 16
      - The quiescent current is 1.22 mA against the 1.0 mA row.
      - serious
-     - None taken; the second cut's 2.5 uA references saved about 170 uA but did not land.
-     - active idd_ma at tt. Open: 1.24 mA.
+     - 2.5 uA references with ratioed mirrors in both ICFOAs and the pin buffers, VCM at 5 uA.
+     - active idd_ma at tt: 1.239 mA with the high range at VC = 3.0 V, where the oscillation is larger than 500 mV (1.17 mA with the first cut's amplitude loop). Open.
    * - 17
      - The ICFOA+ Z copy carries X1's capacitive current, and extraction moves Cx1 and Cz1.
      - serious
-     - The allpass is drawn with X1 and Z1 short (25 fF and 55 fF of wiring) and enters every whole-circuit run extracted. C2 stays at 0.62 pF: a 0.58 pF trial balanced I and Q at ss_cold but raised both to 560 mV and READY to 5.08 us (run8, development run). The cancellation in the ICFOA+ is in the second cut only.
-     - run8 amp_i_mv and amp_q_mv on the extracted allpass, ap8 amp_i_mv.
+     - The allpass is drawn with X1 and Z1 short and enters every whole-circuit run extracted. The cancellation in the ICFOA+ was not taken (it needs R1, C2 and the kick resized, second cut). With the loss in place the stage's gain at its 90 degree point hardly moves with C2 (AC runs with C2 from 0.48 to 0.62 pF), so C2 stays at 0.62 pF.
+     - ap8 on the extracted allpass: 480, 511 and 449 mV (tt, ss_cold, ff_hot). run8 I / Q: 504 / 561, 544 / 565 and 534 / 622 mV, so Q runs 4% to 16% above I. Open.
    * - 18
      - Kick leaves a radius of 0.35 V, and the amplitude falls to 0.03 to 0.13 V before it regrows.
      - serious
-     - None taken. run8 and run2 print radius_kick_mv and amp_min_after_kick_mv.
-     - run8: radius 363 mV tt, 366 mV ss_cold, 336 mV ff_hot, smallest amplitude after kick 69, 31 and 116 mV.
+     - Q preset at VCM + 0.85 VREF, the amplitude loop's filter preset to its balance and held until kick has fallen, the rectifier's clamp gates kicked at enable.
+     - run8: radius 576, 524 and 576 mV just after kick, smallest amplitude after it 437, 420 and 325 mV; settling 1.23, 4.18 and 2.63 us (the ss_cold miss is the servo drift of case 13).
    * - 19
      - tune's frequency rows pass on unsteady oscillations.
      - serious
      - tune prints a point's frequency only when both outputs stay within 450 to 550 mV through its window.
-     - tune at every corner: the frequency rows at VC = 3.0 V and in the low range now fail with the amplitude rows.
+     - tune at every corner. TUNE_STEADY
    * - 20
      - stab loads the X loop with a resistor that is not the integrator's, and never visits the range ends.
      - minor
-     - stab loads each ICFOA as the loop draws it: the ICFOA+ with R1, C1 and C2, the ICFOA- fed by W1 with R2a and R2b, both pin buffers into 2 pF, at VC = 1.85 V and 3.0 V with R2b's gate at 1.4 V and VDDA - 0.4 V, and at the loop's 8 MHz point.
-     - stab icfoa_peak_db at every corner. Open: 1.55 dB tt, 1.84 dB ss_cold, 1.91 dB ff_hot (the old bench read 0.54 dB to 1.30 dB).
+     - stab loads each ICFOA as the loop draws it, R2 as the third cut splits it.
+     - stab icfoa_peak_db: 0.27, 0.89 and 0.96 dB, met at every corner.
 
 Runs outside CI
 ---------------
