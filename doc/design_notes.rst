@@ -132,3 +132,50 @@ The error amplifier is a degenerated PMOS pair (1 uA tails, 0.16 MOhm rppd) that
 - The rectifier read 20 to 25% low for 1 to 2 us after enable while its clamp gates charged on 0.5 uA, and the loop wound up. An 80 fF capacitor from ena kicks the clamp gates.
 - A servo at 5 uS was unstable against C2 (Q's mean swung by 0.4 V, and run8 at ss_cold ran at 9.35 MHz with 20% THD).
 - Presets tuned for one corner miss another. R2b's balance at 8 MHz is 2.31 V (ss_cold), 2.35 V (tt) and 2.46 V (ff_hot) and does not follow VC monotonically in the high range, and any start above the balance grows into clipping within a few periods at the top of a range, after which the clipped half-cycles move Q's mean and the loop limit-cycles as in the first cut. A preset of 3.25 VCM - 0.15 VC with the sum tap 1% low kept ff_hot's Q under 550 mV but let ss_cold limit-cycle, so the netlist keeps 3.35 VCM - 0.15 VC with the tap 3% low.
+
+Open rows and their attempts
+----------------------------
+Three cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), and the third cut is this revision. Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27 28
+
+   * - rows
+     - first cut
+     - second cut
+     - third cut
+   * - tuning range (tune_*), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz
+     - OTA on 0.25 uA tails, presets per range: limit cycles at VC = 3.0 V and in the low range; the high range held at VC = 1.85 V (3.24, 2.28 and 3.88 MHz, 459 to 541 mV)
+     - linear loop with banked filter and slow servo: 8 MHz held, no steady tune point
+     - R2 share switched by RANGE, linear pair, presets held until kick falls: run2 settles at every corner, but starts above the balance at VC = 3.0 V and at VC = 1.85 V in the low range still grow into clipping, and the high range's VC = 1.85 V point is lost to Q running 16% above I
+   * - settle_8mhz
+     - 2.60, 4.06 and 2.74 us
+     - not measured apart
+     - 1.23, 4.18 and 2.63 us; at ss_cold Q's mean drifts to the bottom rail
+   * - thd_8mhz
+     - 4.33%, 3.45% and 5.97%
+     - Y feedforward: Y-to-X error 2.4% to 2.9% but peaking 1.1 to 2.5 dB; with the resized loop Q clipped (28% to 32%)
+     - 2.15%, 1.67% and 7.73% at the pins, 1.43%, 1.17% and 2.03% at the core
+   * - amp_q_8mhz
+     - 533, 552 and 551 mV
+     - 458 to 500 mV with Q's mean 71 to 89 mV high
+     - 561, 565 and 622 mV
+   * - thd_2mhz, amp_q_2mhz
+     - the low range limit-cycled (37%, 1398 mV at tt)
+     - the low range limit-cycled
+     - 1.58%, 1.19% and 2.23%; Q 521, 513 and 555 mV
+   * - idd_active
+     - 1.24 mA
+     - 2.5 uA references, about 170 uA less by the cut's own count, lost with the cut
+     - 1.239 mA (1.170 mA with the first cut's amplitude loop)
+   * - agc_overshoot
+     - 126%, 274% and 62%
+     - 9%, 23% and 16%
+     - 6.2%, none at ss_cold (Q clipped after its mean drifted) and 38%
+   * - allpass_amplitude
+     - 599, 645 and 562 mV (bench with the VCM fault of "Allpass bench and VCM")
+     - X1 cancellation in the ICFOA+, loop not closed at the range ends
+     - 480, 511 and 448.5 mV
+
+Two causes are common to most of these rows. The allpass keeps X1's capacitive current in its Z copy, so its gain at the 90 degree point is 0.86 to 0.96 and Q runs above I, and the cancellation needs R1, C2, the kick and the drawn stage changed together. The servo is a proportional transconductor behind a low filter pole, so it either lets Q's mean drift (1.5 uS) or rings against C2 (5 uS); holding the mean within 50 mV against a 0.2 to 1 uA Z offset needs an integrating servo with a zero under its crossover.

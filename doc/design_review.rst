@@ -112,12 +112,12 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
      - The amplitude loop limit-cycles at VC = 3.0 V and in the low range, since its OTA slews on 0.25 uA tails and every start clips.
      - fatal
      - A linear error pair on a fifth of the sum and replica, both filter capacitors banked by range, a preset per range held until kick has fallen, and a share of R2 switched by RANGE so that R2b's gate balances mid-range in both ranges (design notes, "R2 share" and "Amplitude loop of the third cut").
-     - run2 now settles at every corner (4.97, 5.48 and 6.56 us). TUNE_RESULT
+     - run2 now settles at every corner (4.97, 5.48 and 6.56 us). tune still has no steady point at VC = 3.0 V or in the low range at any corner: any start above the balance grows into clipping within a few periods there. Open.
    * - 12
      - The amplitude loop crosses above its ripple pole and rings after a 5% VREF step.
      - serious
      - The filter above, with a 0.79 MOhm rppd zero resistor, 1.2 pF (4 pF low range) integrating and 0.2 pF ripple capacitors.
-     - run8 agc_overshoot_pct: 6.2% tt, 38% ff_hot, and no figure at ss_cold, where Q's mean drifts down to the bottom rail after 4 us and the amplitude does not rise after the step. Open. TUNE_OVERSHOOT
+     - run8 agc_overshoot_pct: 6.2% tt, 38% ff_hot, and no figure at ss_cold, where Q's mean drifts down to the bottom rail after 4 us and the amplitude does not rise after the step. tune_agc_overshoot has no figure, since no tuning point is steady before its step. Open.
    * - 13
      - The servo's saturating pair detunes the loop, and the open-loop Vc search misses the oscillation by 7% to 16%.
      - serious
@@ -127,7 +127,7 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
      - R1 and R2 pinch off at the peak below VC of about 2.2 V, so the frequency and the envelope change with amplitude there.
      - serious
      - None taken in this revision.
-     - tune's steady-amplitude points at VC = 1.85 V. TUNE_LOW
+     - tune's steady-amplitude points at VC = 1.85 V. The high range held there in the first cut (3.24 MHz tt) and does not in this one, because Q runs 16% above I and reaches 619 to 641 mV. The low range does not hold there at any corner. Open.
    * - 15
      - THD at 8 MHz is almost all HD2, from the Y-to-X error, the cascodes and the pin buffers near slew.
      - serious
@@ -152,7 +152,7 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
      - tune's frequency rows pass on unsteady oscillations.
      - serious
      - tune prints a point's frequency only when both outputs stay within 450 to 550 mV through its window.
-     - tune at every corner. TUNE_STEADY
+     - tune at every corner: no point is printed, so every frequency row of the tuning range fails with its amplitude.
    * - 20
      - stab loads the X loop with a resistor that is not the integrator's, and never visits the range ends.
      - minor
