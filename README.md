@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision is the first transistor cut with its allpass stage drawn. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The circuit runs at 8 MHz at every corner, but its amplitude loop does not hold at the top of each range or in the low range, and THD, settling, AGC overshoot, active current and ICFOA peaking miss their rows. Every row that is not met stands in `signoff/pending` with its figure and reason.
+This revision is the third transistor cut with its allpass stage drawn. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The circuit runs within 2% of 8 MHz and 2 MHz at every corner, with READY at every corner at 8 MHz, settling within its rows at 2 MHz and at 8 MHz except at ss_cold. The amplitude loop still does not hold at the top of each range or at the low end of the low range, Q runs 4% to 16% above I, and THD at ff_hot, AGC overshoot and active current miss their rows. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the three cuts tried against each.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ This revision is the first transistor cut with its allpass stage drawn. Every bl
   |                              |            |  agc  | | agood  |--> AGOOD, QSIGN
   |   +-----------------------+  |            +---+---+ +--------+
   +---|  integrator (ICFOA-)  |<-+                | R2b gate
-      |  C3 bank, R2a, R2b    |<------------------+
+      |  C3, R2a, R2c, R2b    |<------------------+
       +-----------+-----------+
                   |                    pinbuf --> OUTI   (from I)
                   Q                    pinbuf --> OUTQ   (from Q)
@@ -45,34 +45,35 @@ This revision is the first transistor cut with its allpass stage drawn. Every bl
 
 ## Results
 
-Figures are from a clean-clone `bash .ci/run` of this revision on its development machine (8 cores, 28 minutes of wall time, 160 minutes of processor time). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
+Figures are from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH` and `signoff sim signoff/allpass.toml ap8`, every corner), with the same netlists, seeds and benches as `bash .ci/run`. The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 3.76 us | 4.80 us | 3.88 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz | at most 3 us | 2.60 us | 4.06 us | 2.74 us | run8 | schematic, allpass extracted | missed at ss_cold |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 504 / 533 mV | 535 / 552 mV | 499 / 551 mV | run8 | schematic, allpass extracted | Q missed at ss_cold and ff_hot |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.56 deg | 0.97 deg | 0.12 deg | run8 | schematic, allpass extracted | met |
-| THD (HD2), 8 MHz | at most 2% | 4.33% (4.28%) | 3.45% (3.41%) | 5.97% (5.84%) | run8 | schematic, allpass extracted | missed |
-| AGC overshoot, 5% VREF step | at most 25% | 126% | 274% | 62% | run8 | schematic, allpass extracted | missed |
-| frequency after the Vc search | 7.84 to 8.16 MHz | 7.70 MHz | 6.90 MHz | 7.67 MHz | run8 | schematic, allpass extracted | missed |
-| settling, 2 MHz | at most 10 us | none | none | none | run2 | schematic, allpass extracted | missed: the low range's amplitude loop does not settle |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 989 / 1398 mV | none | none | run2 | schematic, allpass extracted | missed |
-| THD, 2 MHz | at most 2% | 37% | none | none | run2 | schematic, allpass extracted | missed |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 3.24 MHz | 2.28 MHz | 3.88 MHz | tune | schematic, allpass extracted | met, steady 459 to 541 mV |
+| EN to READY, 8 MHz | at most 5 us | 3.12 us | 4.64 us | 4.36 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 1.23 us | 4.18 us | 2.63 us | run8 | schematic, allpass extracted | missed at ss_cold |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 504 / 561 mV | 544 / 565 mV | 534 / 622 mV | run8 | schematic, allpass extracted | I met, Q missed |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.29 deg | 0.61 deg | 0.09 deg | run8 | schematic, allpass extracted | met |
+| THD at the pins (core), 8 MHz | at most 2% | 2.15% (1.43%) | 1.67% (1.17%) | 7.73% (2.03%) | run8 | schematic, allpass extracted | missed at tt and ff_hot |
+| AGC overshoot, 5% VREF step | at most 25% | 6.2% | none | 38% | run8 | schematic, allpass extracted | missed |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 8.11 MHz | 8.13 MHz | 7.98 MHz | run8 | schematic, allpass extracted | met |
+| settling, 2 MHz | at most 10 us | 4.97 us | 5.48 us | 6.56 us | run2 | schematic, allpass extracted | met |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 500 / 521 mV | 492 / 513 mV | 522 / 555 mV | run2 | schematic, allpass extracted | Q missed at ff_hot |
+| THD at the pins, 2 MHz | at most 2% | 1.58% | 1.19% | 2.23% | run2 | schematic, allpass extracted | missed at ff_hot |
+| frequency after the Vc search | 1.96 to 2.04 MHz | 2.013 MHz | 2.008 MHz | 1.983 MHz | run2 | schematic, allpass extracted | met |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | none | none | tune | schematic, allpass extracted | missed: Q reaches 619 to 641 mV |
 | high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
 | low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
 | low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
-| I/Q phase sigma, open loop | at most 1 deg | 0.43 deg (30 samples) | | | phase_ac | schematic | met |
-| rectifier amplitude, every sample | 450 to 550 mV | 456 to 558 mV (30 samples) | | | rect | schematic | missed at 1 sample |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.24 mA | | | active | schematic, allpass extracted | missed |
-| powered down, CLK running | at most 2 uA | | | 0.049 uA | pd | schematic, allpass extracted | met |
-| ICFOA peaking, loop loads | at most 1 dB | 1.55 dB | 1.84 dB | 1.91 dB | stab | schematic | missed |
+| I/Q phase sigma, open loop | at most 1 deg | 0.39 deg (30 samples) | | | phase_ac | schematic | met |
+| rectifier amplitude, every sample | 450 to 550 mV | 485 to 536 mV (30 samples) | | | rect | schematic | met |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.239 mA | | | active | schematic, allpass extracted | missed |
+| powered down, CLK running | at most 2 uA | | | 0.154 uA | pd | schematic, allpass extracted | met |
+| ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
 | sequencer reset, unknown outputs | 0 | 0 | | | seq | RTL | met |
-| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 599 mV | 645 mV | 562 mV | ap8 | extracted | missed |
+| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 480 mV | 511 mV | 448.5 mV | ap8 | extracted | missed at ff_hot |
 
-Amplitude Q at 8 MHz met its row on the schematic with wire estimates (515 to 528 mV) and misses it by 2 mV with the allpass extracted. The stab bench now loads each ICFOA as the loop draws it, at both ends of VC and of R2b's gate; the old bench read 0.54 dB to 1.30 dB. The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do the crossings and the datasheet.
+The main transient of run8 took 287, 263 and 279 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot), and run2's 302, 319 and 295 s, so run2 runs slightly over the 5-minute aim for one whole-circuit transient. The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do run8 and tune at the crossings and the datasheet.
 
 ## Drawn allpass
 
