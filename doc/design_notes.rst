@@ -133,6 +133,10 @@ The error amplifier is a degenerated PMOS pair (1 uA tails, 0.16 MOhm rppd) that
 - A servo at 5 uS was unstable against C2 (Q's mean swung by 0.4 V, and run8 at ss_cold ran at 9.35 MHz with 20% THD).
 - Presets tuned for one corner miss another. R2b's balance at 8 MHz is 2.31 V (ss_cold), 2.35 V (tt) and 2.46 V (ff_hot) and does not follow VC monotonically in the high range, and any start above the balance grows into clipping within a few periods at the top of a range, after which the clipped half-cycles move Q's mean and the loop limit-cycles as in the first cut. A preset of 3.25 VCM - 0.15 VC with the sum tap 1% low kept ff_hot's Q under 550 mV but let ss_cold limit-cycle, so the netlist keeps 3.35 VCM - 0.15 VC with the tap 3% low.
 
+Servo filter trials
+-------------------
+Q's mean sits 0.2 V above VCM just after kick in the high range, which fits R1's current flowing through the kick switches while C1 and C2 are shorted. Two quicker servos were tried on the main transient of run8 at ss_cold (development runs): the filter's first pole moved from 19 kHz to 75 kHz, and the same with twice the output transconductance. Both made it worse. With the faster filter the start overshot into clipping and Q's mean swung between 0.85 V and 1.43 V without settling, and with twice the transconductance it drifted to 0.55 V, so neither was taken. Holding R1 off during kick (a pass gate on its gate in the drawn allpass) is the fix that the release offset points to.
+
 Open rows and their attempts
 ----------------------------
 Three cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), and the third cut is this revision. Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.
