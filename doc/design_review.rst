@@ -171,3 +171,80 @@ Runs outside CI
    * - make r1open (run8's whole circuit at tt with the allpass's R1 left out by a patch to a copy)
      - 6
      - READY stayed low and TIMEOUT rose 20.48 us after EN, as required.
+
+Crossings
+---------
+
+Each block's shortest bench and run8 ran once at the crossings outside CI (`signoff sim bench/crossings.toml BENCH`, this revision, schematic with the allpass extracted where run8 uses it; nominal devices, no mismatch samples). ss_hot_low is ss, 100 C, 3.0 V with wcs passives, ff_cold_high ff, 0 C, 3.6 V with bcs, ff_hot_low ff, 100 C, 3.0 V with bcs, ss_bcs ss, 0 C, 3.0 V with bcs passives and ff_wcs ff, 100 C, 3.6 V with wcs passives. tune has not been run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss_hot_low
+     - ff_cold_high
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - stab peaking (at most 1 dB)
+     - 0.22 dB
+     - 0.99 dB
+     - 1.16 dB, missed
+     - 0.84 dB
+     - 0.20 dB
+   * - startup (at most 0.3 us)
+     - 0.059 us
+     - 0.060 us
+     - 0.019 us
+     - 0.043 us
+     - 0.114 us
+   * - rect amplitude (450 to 550 mV)
+     - 513 mV
+     - 501 mV
+     - 510 mV
+     - 503 mV
+     - 510 mV
+   * - phase_ac, nominal I/Q phase (deg)
+     - -0.96
+     - 0.93
+     - 0.57
+     - -0.20
+     - 0.66
+   * - run8 READY (at most 5 us)
+     - 3.28 us
+     - 2.44 us
+     - 4.08 us
+     - 3.32 us
+     - no figure
+   * - run8 settle (at most 3 us)
+     - 2.78 us
+     - 1.58 us
+     - 2.37 us
+     - 1.35 us
+     - no figure
+   * - run8 I / Q (450 to 550 mV)
+     - 545 / 543 mV
+     - 475 / 580 mV, Q missed
+     - 510 / 590 mV, Q missed
+     - 464 / 555 mV, Q missed
+     - no figure
+   * - run8 THD at the pins (at most 2%)
+     - 2.60%, missed
+     - 4.69%, missed
+     - 5.30%, missed
+     - 2.32%, missed
+     - no figure
+   * - run8 frequency (7.84 to 8.16 MHz)
+     - 7.92 MHz at VC = 3.0 V
+     - 8.22 MHz, missed
+     - 8.02 MHz
+     - 8.17 MHz, missed
+     - no figure
+   * - run8 AGC overshoot (at most 25%)
+     - 32%, missed
+     - 13%
+     - 12%
+     - 17%
+     - no figure
+
+At ss_hot_low the Vc search reached the top of the pin range at 3.0 V and the loop ran at 7.92 MHz there, so the 8 MHz point lies just beyond VC = 3.0 V at that crossing. At ff_wcs the third search run ended with fewer than three rising crossings in its window (the oscillation stopped), and run8 gave no figure. These misses stand in the pending list with the same rows at the CI corners.
