@@ -247,4 +247,4 @@ Each block's shortest bench and run8 ran once at the crossings outside CI (`sign
      - 17%
      - no figure
 
-At ss_hot_low the Vc search reached the top of the pin range at 3.0 V and the loop ran at 7.92 MHz there, so the 8 MHz point lies just beyond VC = 3.0 V at that crossing. At ff_wcs the third search run ended with fewer than three rising crossings in its window (the oscillation stopped), and run8 gave no figure. These misses stand in the pending list with the same rows at the CI corners.
+At ss_hot_low the Vc search reached the top of the pin range at 3.0 V and the loop ran at 7.92 MHz there, so the 8 MHz point lies just beyond VC = 3.0 V at that crossing. At ff_wcs the search closed at VC = 2.93 V, but the main run had fewer than three rising crossings of OUTQ in its measurement window (the oscillation had stopped), so run8 gave no figure. These misses stand in the pending list with the same rows at the CI corners.
