@@ -13,7 +13,7 @@ vvcm vcms 0 0.8
 rvcm vcms vcm 1k
 vvref vrefs 0 0.5
 rvref vrefs vref 2k
-vdda vdda 0 {vdd}
+vdda vdda 0 pwl(0 0 0.1u {vdd})
 ib5 vdda ib5 10u
 ib7 vdda ib7 10u
 
@@ -21,16 +21,16 @@ ib7 vdda ib7 10u
 .control
 set num_threads=1
 save v(vsum) v(vrep)
-tran 1n 3u
-meas tran sum_low avg v(vsum) from=2u to=3u
-meas tran rep_low avg v(vrep) from=2u to=3u
+tran 1n 4u uic
+meas tran sum_low avg v(vsum) from=3u to=4u
+meas tran rep_low avg v(vrep) from=3u to=4u
 set sum_low = "$&sum_low"
 set rep_low = "$&rep_low"
 alterparam amp=0.55
 reset
-tran 1n 3u
-meas tran sum_high avg v(vsum) from=2u to=3u
-meas tran rep_high avg v(vrep) from=2u to=3u
+tran 1n 4u uic
+meas tran sum_high avg v(vsum) from=3u to=4u
+meas tran rep_high avg v(vrep) from=3u to=4u
 let rep = ($rep_low + rep_high) / 2
 let gain = (sum_high - $sum_low) / 0.1
 if gain <= 0

@@ -57,7 +57,11 @@ ap8 first loaded I with the integrator's ICFOA- whose Z output was tied to the b
 
 Rectifier mismatch
 ------------------
-With 30 fixed-seed mismatch samples the rect bench put the amplitude between 456 mV and 558 mV (sigma 23.5 mV, tt), so one sample missed the 10% window. Runs with the mismatch switched off in all devices but one group (15 seeds a group, tt, development runs) gave a sigma of 20.8 mV for the node diodes and their mirrors, 6.7 mV for the sinks and 2 to 3 mV or less for every other group. The diodes and mirrors went from 2/1 um to 4/2 um, which raised the amplitude by 3% at 8 MHz through their capacitance, and the sum channels' degeneration was shortened by 3% to bring it back. The same bench now reads 485 mV to 536 mV (sigma 13.7 mV).
+With 30 fixed-seed mismatch samples the rect bench put the amplitude between 456 mV and 558 mV (sigma 23.5 mV, tt), so one sample missed the 10% window. Runs with the mismatch switched off in all devices but one group (15 seeds a group, tt, development runs) gave a sigma of 20.8 mV for the node diodes and their mirrors, 6.7 mV for the sinks and 2 to 3 mV or less for every other group. The diodes and mirrors went from 2/1 um to 4/2 um, which raised the amplitude by 3% at 8 MHz through their capacitance, and the sum channels' degeneration was shortened by 3% to bring it back. The same bench then read 485 mV to 536 mV (sigma 13.7 mV).
+
+Rectifier bench operating point
+-------------------------------
+In the clean-clone sign-off run of the third cut, one of rect's 30 mismatch samples (seed 28) found no operating point: gmin and source stepping and the transient fallback all failed. rect now ramps VDDA over 0.1 us and starts its transients from zero, as the whole-circuit benches do, and measures over 3 to 4 us. All 30 samples then gave values, 479 to 530 mV (rect at tt, development run).
 
 Operating point of the whole circuit
 ------------------------------------

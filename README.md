@@ -65,7 +65,7 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
 | low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
 | I/Q phase sigma, open loop | at most 1 deg | 0.39 deg (30 samples) | | | phase_ac | schematic | met |
-| rectifier amplitude, every sample | 450 to 550 mV | 485 to 536 mV (30 samples) | | | rect | schematic | met |
+| rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) | | | rect | schematic | met |
 | active current, VC = 3.0 V | at most 1.0 mA | 1.239 mA | | | active | schematic, allpass extracted | missed |
 | powered down, CLK running | at most 2 uA | | | 0.154 uA | pd | schematic, allpass extracted | met |
 | ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
