@@ -73,7 +73,7 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | sequencer reset, unknown outputs | 0 | 0 | | | seq | RTL | met |
 | allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 480 mV | 511 mV | 448.5 mV | ap8 | extracted | missed at ff_hot |
 
-The main transient of run8 took 287, 263 and 279 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot), and run2's 302, 319 and 295 s, so run2 runs slightly over the 5-minute aim for one whole-circuit transient. The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do run8 and tune at the crossings and the datasheet.
+The main transient of run8 took 287, 263 and 279 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot), and run2's 302, 319 and 295 s, so run2 runs slightly over the 5-minute aim for one whole-circuit transient. The model, the sequencer's bench around the model, the flow, phase noise and pushing are not built yet and stand in `signoff/pending`, as do tune at the crossings (the other crossings are in the design review) and the datasheet.
 
 ## Drawn allpass
 
