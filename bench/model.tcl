@@ -51,7 +51,7 @@ xbias vdda 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda 0 bias
 [join [lmap k {1 2 3 4 5 6 7 8} {format "xl%d ib%d ib%d 0 0 sg13_hv_nmos w=2u l=2u" $k $k $k}] \n]
 vdda vdda 0 {vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -182,7 +182,7 @@ vdda vdda 0 {vdd}
 vvc vc 0 $vc
 vvref vref 0 0.5
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -260,7 +260,7 @@ vdda vdda 0 pwl(0 0 0.1u {vdd})
 ib5 vdda ib5 10u
 ib6 vdda ib6 10u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,7 +17,7 @@ vdda vdda 0 pwl(0 0 0.1u {vdd})
 ib5 vdda ib5 10u
 ib7 vdda ib7 10u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vsum) v(vrep)

@@ -165,6 +165,20 @@ Sequencer through the flow
 --------------------------
 The stock clock-tree step buffered CLK ahead of the clock gate and added delay buffers to balance the latch, so six buffers toggled with EN low, and a pd run with the routed cells read 11.2 uA at ff_hot (development run). The flow now builds the tree from the gated clock only and leaves the ports unbuffered. With that, pd read 2.85 uA at ff_hot against the 2 uA row: 1.58 uA of leakage from the 109 cells at 1.32 V and 100 C, and 1.1 uA from the clock-gate latch, whose gate input followed the running CLK while powered down. The latch now stays open while EN is low, so nothing past the first gate toggles, and pd reads 1.74 uA at ff_hot (pd, ff_hot, schematic with the allpass extracted and the sequencer as routed cells, development run). The architecture's 0.8 uA logic budget does not hold at ff_hot on leakage alone. ngspice stopped with "timestep too small" at the first clock edge of the cells at tt and ss_cold, and a 2 ns maximum step was the one setting that let pd run. The flow's synthesis step reads the clock period only from a line "set clk_period", so an SDC that named it otherwise was synthesised for a period of zero. Area mapping split the clock gate into a NAND and an inverter and stopped the clock-tree step (CTS-0056), so it is left off.
 
+Power-down bench run time
+-------------------------
+With the routed standard cells in pd, ngspice stopped with "timestep too small" at the first clock edge of the cells at tt and ss_cold with 10 ns steps, and a 2 ns maximum step was needed. pd then took about 7 minutes alone and over 10 minutes under the full sign-off, where its 10-minute time-out ended it (clean-clone run of d16ff04). The bench's time-out is 30 minutes since. The other whole-circuit decks and the model's block runs now use ngspice's KLU solver, which ran run8's main transient about 20% faster with the same waveforms within 0.05 mV (tt, development run), and a block run of the model 14% faster within 4 uV. pd keeps the default solver (below).
+
+Power-down bench with the clamp fault
+-------------------------------------
+With the routed sequencer in pd, the planted fault that leaves the ICFOA+'s replica gates floating (tests/faults/replica_clamps.patch) stopped at ff_hot with "timestep too small" at 0.4505 us, just as EN fell, so the fault gave no value and was not caught. The nodes that ngspice reported were the clock input and inner stack nodes of the standard cells (the AND cell on CLK and a NOR4 of the timeout counter). Scratch runs of the pd deck with other settings (development runs, each stopped by ngspice where a time is given):
+
+- trapezoidal integration ran the faulted case at ff_hot to the end (16.8 uA) but stopped at 53 ns in the supply ramp at ss_cold, and with a damping factor of 0.45 it stopped at 0.35 us at tt with the fault
+- gear at reltol 1e-3 with a 1 ns maximum step stopped at 0.23 us, and with 100 fF on CLK at 0.25 us (ff_hot, fault)
+- gear at reltol 1e-4 stopped at 0.39 us with KLU, at 0.27 us with a 10 ns maximum step, and backward Euler (reltol 1e-3, KLU) at 0.15 us (ss_cold, fault)
+
+Gear integration at reltol 1e-4 with the default solver and the 2 ns maximum step ran every case tried: the faulted deck to the end at tt (92.2 uA) and ss_cold (148.7 uA) and to 6 us at ff_hot, and the product deck to the end at ff_hot (1.745 uA, against 1.741 uA at reltol 1e-3) and to 1.2 us at tt and ss_cold. pd now uses it. A run takes about 8 minutes instead of about 6 (development runs on a loaded machine).
+
 Open rows and their attempts
 ----------------------------
 Three cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), and the third cut is this revision. Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.

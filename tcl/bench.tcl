@@ -186,7 +186,7 @@ rclk clks clk 200
 cli outi 0 2p
 clq outq 0 2p
 $extra
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -97,7 +97,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 | patch | slip | caught by | configuration |
 |---|---|---|---|
 | tests/faults/replica_weight.patch | the replica's 4/pi weight lost in its output mirror | rect_amplitude | qosc |
-| tests/faults/replica_clamps.patch | the ICFOA+'s replica gates drawn without their power-down clamps | idd_powerdown, listed as a miss: with the routed sequencer the faulted pd run stops with "timestep too small" | qosc |
+| tests/faults/replica_clamps.patch | the ICFOA+'s replica gates drawn without their power-down clamps | idd_powerdown | qosc |
 | tests/faults/rectifier_reference.patch | the rectifier's reference wired to VCM in the top netlist | model_frequency | qosc |
 | tests/faults/ready_not_held.patch | READY dropped with AGOOD instead of held until reset | seq_bench | qosc |
 | tests/faults/crossed_pair.patch | one half of the ICFOA+'s X output pair strapped to the Z drain in the drawn quad | LVS | allpass |
