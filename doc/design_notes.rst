@@ -167,7 +167,7 @@ The stock clock-tree step buffered CLK ahead of the clock gate and added delay b
 
 Power-down bench run time
 -------------------------
-With the routed standard cells in pd, ngspice stopped with "timestep too small" at the first clock edge of the cells at tt and ss_cold with 10 ns steps, and a 2 ns maximum step was needed. pd then took about 7 minutes alone and over 10 minutes under the full sign-off, where its 10-minute time-out ended it (clean-clone run of d16ff04). The bench's time-out is 30 minutes since. The other whole-circuit decks and the model's block runs now use ngspice's KLU solver, which ran run8's main transient about 20% faster with the same waveforms within 0.05 mV (tt, development run), and a block run of the model 14% faster within 4 uV. pd keeps the default solver (below).
+With the routed standard cells in pd, ngspice stopped with "timestep too small" at the first clock edge of the cells at tt and ss_cold with 10 ns steps, and a 2 ns maximum step was needed. pd then took about 7 minutes alone and over 10 minutes under the full sign-off, where its 10-minute time-out ended it (clean-clone run of d16ff04). The bench's time-out is 30 minutes since. The other whole-circuit decks and the model's block runs now use ngspice's KLU solver, which ran run8's main transient about 20% faster with the same waveforms within 0.05 mV (tt, development run), and a block run of the model 14% faster within 4 uV. pd keeps the default solver (below). Its clock-running window now ends at 8 us, 1.5 us after the clock restarts, instead of at 10 us. The stopped-clock window, which gives the larger figure, is unchanged, and pd still reads 1.745 uA at ff_hot (1.679 uA with the clock running, against 1.651 uA at 10 us).
 
 Power-down bench with the clamp fault
 -------------------------------------
@@ -177,7 +177,7 @@ With the routed sequencer in pd, the planted fault that leaves the ICFOA+'s repl
 - gear at reltol 1e-3 with a 1 ns maximum step stopped at 0.23 us, and with 100 fF on CLK at 0.25 us (ff_hot, fault)
 - gear at reltol 1e-4 stopped at 0.39 us with KLU, at 0.27 us with a 10 ns maximum step, and backward Euler (reltol 1e-3, KLU) at 0.15 us (ss_cold, fault)
 
-Gear integration at reltol 1e-4 with the default solver and the 2 ns maximum step ran every case tried: the faulted deck to the end at tt (92.2 uA) and ss_cold (148.7 uA) and to 6 us at ff_hot, and the product deck to the end at ff_hot (1.745 uA, against 1.741 uA at reltol 1e-3) and to 1.2 us at tt and ss_cold. pd now uses it. A run takes about 8 minutes instead of about 6 (development runs on a loaded machine).
+Gear integration at reltol 1e-4 with the default solver and the 2 ns maximum step ran every case tried: the faulted deck to the end at tt (92.2 uA) and ss_cold (148.7 uA) and to 6 us at ff_hot, and the product deck to the end at ff_hot (1.745 uA, against 1.741 uA at reltol 1e-3) and to 1.2 us at tt and ss_cold. pd now uses it. A run at ff_hot took 374 s of processor time over 8 us (development run).
 
 Open rows and their attempts
 ----------------------------
