@@ -21,6 +21,9 @@ vg vg 0 2.3
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+* newton's operating point fails on this deck, gmin and source stepping too, so the operating
+* point is taken from a transient on purpose rather than by ngspice's fallback
+optran 1 0 0 10n 4u 0
 ac lin 1 8e6 8e6
 let lag = 180/pi*(cph(v(outi)) - cph(v(outq)))
 let err = real(lag) - 90
