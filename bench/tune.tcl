@@ -25,6 +25,8 @@ bench::ngspice {*}$decks
 
 set amplitudes {}
 set overshoots {}
+set after_kick {}
+set excursions {}
 foreach {figure range vc timing} $points {
     set point_name [string map {_mhz ""} $figure]
     if {[catch {bench::fixed_vc_result $figure $timing} point]} {
@@ -46,6 +48,13 @@ foreach {figure range vc timing} $points {
     } else {
         puts stderr "$figure: READY did not rise"
     }
+    bench::figure ${point_name}_iq_balance_pct [expr {([dict get $point iq_balance] - 1) * 100}]
+    foreach {key label list} {amp_after_kick amp_after_kick_mv after_kick q_excursion q_excursion_mv excursions} {
+        if {[dict exists $point $key]} {
+            bench::figure ${point_name}_$label [expr {[dict get $point $key] * 1e3}]
+            lappend $list [dict get $point $key]
+        }
+    }
     if {[dict exists $point overshoot]} {
         bench::figure ${point_name}_overshoot_pct $overshoot
         lappend overshoots $overshoot
@@ -61,4 +70,11 @@ if {[llength $overshoots] < 4} {
     puts stderr "overshoot left out: a tuning point gave no step response"
 } else {
     bench::figure agc_overshoot_pct [tcl::mathfunc::max {*}$overshoots]
+}
+foreach {list label what} {after_kick amp_after_kick_mv "largest amplitude after kick" excursions q_excursion_mv "excursion of q's mean"} {
+    if {[llength [set $list]] < 4} {
+        puts stderr "$what left out: a tuning point gave no figure"
+    } else {
+        bench::figure $label [expr {[tcl::mathfunc::max {*}[set $list]] * 1e3}]
+    }
 }

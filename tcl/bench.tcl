@@ -397,6 +397,23 @@ proc bench::run_from_enable {name title target range timing search} {
         try_figure q_mean_mv {
             expr {[lindex [measure::fourier $t $outq $frequency 0 -from [expr {$kick_end + 0.5e-6 - $period}] -to [expr {$kick_end + 0.5e-6}]] 0 0] * 1e3}
         }
+        set q [measure::column $before v(xdut.q)]
+        set vcm [measure::column $before v(xdut.vcm)]
+        try_figure q_mean_first_mv {
+            expr {[measure::mean_excursion $t $q $vcm $frequency -from $kick_end -to [expr {$kick_end + $period}]] * 1e3}
+        }
+        try_figure env_rate_per_us {
+            measure::worst_abs [lmap values $pins {
+                expr {[measure::growth_rate [measure::envelope $t $values $frequency -from $kick_end] 3] * 1e-6}
+            }]
+        }
+        try_figure amp_max_after_kick_mv {
+            expr {[amplitude_after $t $pins $frequency $kick_end] * 1e3}
+        }
+    }
+    try_figure q_excursion_mv {
+        expr {abs([measure::mean_excursion $t [measure::column $before v(xdut.q)] \
+            [measure::column $before v(xdut.vcm)] $frequency {*}$range_of_window]) * 1e3}
     }
 
     # r2b's gate at balance and its ripple
@@ -407,6 +424,20 @@ proc bench::run_from_enable {name title target range timing search} {
     figure r2b_ripple_mv [expr {([tcl::mathfunc::max {*}$window_gate] - [tcl::mathfunc::min {*}$window_gate]) * 1e3}]
 
     try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
+}
+
+# largest per-period amplitude of any of the outputs from a time on
+proc bench::amplitude_after {t outputs frequency from} {
+    set largest {}
+    foreach values $outputs {
+        foreach point [measure::envelope $t $values $frequency -from $from] {
+            lappend largest [lindex $point 1]
+        }
+    }
+    if {[llength $largest] == 0} {
+        error "no whole period after [expr {$from * 1e6}] us"
+    }
+    tcl::mathfunc::max {*}$largest
 }
 
 # amplitude response to the vref step: four-period means of the envelope of OUTQ, the level before
@@ -466,6 +497,27 @@ proc bench::fixed_vc_result {name timing} {
     }
     set result [dict create frequency $frequency amp_min [tcl::mathfunc::min {*}$amplitudes] \
         amp_max [tcl::mathfunc::max {*}$amplitudes] ready [logic_rise $wave v(ready) $enable]]
+    set fundamentals [lmap output {v(outi) v(outq)} {
+        lindex [measure::fourier $t [measure::column $part $output] $frequency 1] 1 0
+    }]
+    dict set result iq_balance [expr {[lindex $fundamentals 0] / [lindex $fundamentals 1]}]
+    if {[catch {measure::mean_excursion $t [measure::column $part v(xdut.q)] [measure::column $part v(xdut.vcm)] $frequency} excursion]} {
+        puts stderr "$name: no excursion of q's mean: $excursion"
+    } else {
+        dict set result q_excursion [expr {abs($excursion)}]
+    }
+    set kick_end [fall_time $wave v(xdut.kick) 1.5 $enable]
+    if {$kick_end eq ""} {
+        puts stderr "$name: kick never ended"
+    } else {
+        set after [slice $wave $kick_end $quiet]
+        set outputs [list [measure::column $after v(outi)] [measure::column $after v(outq)]]
+        if {[catch {amplitude_after [measure::column $after time] $outputs $frequency $kick_end} largest]} {
+            puts stderr "$name: no amplitude after kick: $largest"
+        } else {
+            dict set result amp_after_kick $largest
+        }
+    }
     if {$step ne ""} {
         if {[catch {overshoot $wave $frequency $step $stop $window} value]} {
             puts stderr "$name: no overshoot: $value"

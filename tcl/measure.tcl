@@ -344,6 +344,67 @@ proc measure::settling {times values f0 enable args} {
     return $settled
 }
 
+# mean of each whole period from -from on, as {middle mean} pairs
+proc measure::period_means {times values f0 args} {
+    set opt [options $args {from "" to ""}]
+    set from [dict get $opt from]
+    set to [dict get $opt to]
+    span $times $values $from $to
+    if {$from eq "" || $from < [lindex $times 0]} {
+        set from [lindex $times 0]
+    }
+    if {$to eq "" || $to > [lindex $times end]} {
+        set to [lindex $times end]
+    }
+    set period [expr {1.0 / $f0}]
+    set periods [expr {int(($to - $from) / $period * (1.0 + 1e-9))}]
+    if {$periods < 1} {
+        error "no whole period of $f0 Hz from $from to $to"
+    }
+    set result {}
+    for {set k 0} {$k < $periods} {incr k} {
+        set begin [expr {$from + $k * $period}]
+        set sum 0.0
+        for {set j 0} {$j < 64} {incr j} {
+            set sum [expr {$sum + [value_at $times $values [expr {$begin + ($j + 0.5) * $period / 64}]]}]
+        }
+        lappend result [list [expr {$begin + $period / 2.0}] [expr {$sum / 64}]]
+    }
+    return $result
+}
+
+# worst per-period distance of a signal's mean from a reference's mean, signed
+proc measure::mean_excursion {times values reference f0 args} {
+    set deviations {}
+    foreach signal [period_means $times $values $f0 {*}$args] center [period_means $times $reference $f0 {*}$args] {
+        lappend deviations [expr {[lindex $signal 1] - [lindex $center 1]}]
+    }
+    worst_abs $deviations
+}
+
+# growth rate of an envelope, in 1/s: least-squares slope of ln(amplitude) over its first count periods
+proc measure::growth_rate {periods count} {
+    if {$count < 2 || [llength $periods] < $count} {
+        error "[llength $periods] periods, need $count for a growth rate"
+    }
+    set sum_t 0.0
+    set sum_y 0.0
+    set sum_tt 0.0
+    set sum_ty 0.0
+    foreach point [lrange $periods 0 $count-1] {
+        lassign $point t amplitude
+        if {!($amplitude > 0)} {
+            error "amplitude $amplitude at $t has no logarithm"
+        }
+        set y [expr {log($amplitude)}]
+        set sum_t [expr {$sum_t + $t}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_tt [expr {$sum_tt + $t * $t}]
+        set sum_ty [expr {$sum_ty + $t * $y}]
+    }
+    expr {($count * $sum_ty - $sum_t * $sum_y) / ($count * $sum_tt - $sum_t * $sum_t)}
+}
+
 # loop phase
 
 proc measure::phase_crossing {frequencies phases {target 0}} {

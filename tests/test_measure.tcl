@@ -316,6 +316,40 @@ check settling_bad_records {
     assert_error {measure::settling $t $v 8e6 0.5e-6} "*outside the band*"
 }
 
+# means, excursion and growth after kick
+
+check period_means_drift {
+    lassign [signal 2.1e-6 1e-9 {t {expr {0.8 + 0.05e6 * $t + 0.5 * sin(2 * $::pi * 8e6 * $t)}}}] t v
+    set means [measure::period_means $t $v 8e6 -from 0.5e-6 -to 2e-6]
+    assert_true [expr {[llength $means] == 12}] "[llength $means] periods"
+    foreach point $means {
+        lassign $point middle mean
+        assert_near $mean [expr {0.8 + 0.05e6 * $middle}] 0.0005 "mean at $middle"
+    }
+}
+
+check mean_excursion_sign_and_order {
+    # q dips 60 mV under vcm in one period and rises 40 mV over it in another
+    set bump {t {expr {0.8 - 0.06 * ($t > 0.75e-6 && $t < 0.875e-6) + 0.04 * ($t > 1.25e-6 && $t < 1.375e-6) + 0.5 * sin(2 * $::pi * 8e6 * $t)}}}
+    lassign [signal 2e-6 1e-9 $bump] t q
+    lassign [signal 2e-6 1e-9 {t {expr {0.8}}}] t2 vcm
+    assert_near [measure::mean_excursion $t $q $vcm 8e6 -from 0.25e-6] -0.06 0.002 "excursion"
+    set mirror {t {expr {0.8 + 0.06 * ($t > 0.75e-6 && $t < 0.875e-6) - 0.04 * ($t > 1.25e-6 && $t < 1.375e-6) + 0.5 * sin(2 * $::pi * 8e6 * $t)}}}
+    lassign [signal 2e-6 1e-9 $mirror] t q
+    assert_near [measure::mean_excursion $t $q $vcm 8e6 -from 0.25e-6] 0.06 0.002 "mirrored excursion"
+    assert_error {measure::mean_excursion $t $q $vcm 8e6 -from 1.95e-6} "*no whole period*"
+}
+
+check growth_rate_known {
+    # 2 per us up, then 1.5 per us down
+    lassign [signal 2e-6 1e-9 {t {expr {0.8 + 0.1 * exp(2e6 * $t) * sin(2 * $::pi * 8e6 * $t)}}}] t v
+    assert_rel [measure::growth_rate [measure::envelope $t $v 8e6 -from 0.2e-6] 6] 2e6 0.03
+    lassign [signal 2e-6 1e-9 {t {expr {0.8 + 0.6 * exp(-1.5e6 * $t) * sin(2 * $::pi * 8e6 * $t)}}}] t v
+    assert_rel [measure::growth_rate [measure::envelope $t $v 8e6 -from 0.2e-6] 6] -1.5e6 0.03
+    assert_error {measure::growth_rate {{1e-7 0.1} {2e-7 0.2}} 3} "*need 3*"
+    assert_error {measure::growth_rate {{1e-7 0.1} {2e-7 0.0}} 2} "*no logarithm*"
+}
+
 # loop phase
 
 proc sweep {poles} {
