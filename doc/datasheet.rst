@@ -372,6 +372,80 @@ Every row of the specification and of the project is listed with its limit and i
      - rules
      - drawn allpass
 
+Start-up and supply figures
+---------------------------
+
+The whole-circuit benches also print how the loop leaves kick and how its charge mode holds. These figures gate nothing yet. They are from development runs of this revision, schematic with the allpass extracted (run8 at tt, ss_cold and ff_hot, and tune at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - Q's mean less VCM in the first period after kick
+     - +114 mV
+     - +115 mV
+     - +108 mV
+     - run8
+   * - initial envelope rate after kick
+     - -0.23 per us
+     - -0.22 per us
+     - -0.77 per us
+     - run8
+   * - largest amplitude after kick, 8 MHz
+     - 576 mV
+     - 638 mV
+     - 653 mV
+     - run8
+   * - worst excursion of Q's mean from VCM in the measurement window, 8 MHz
+     - 83 mV
+     - 117 mV
+     - 45 mV
+     - run8
+   * - largest amplitude after kick, any tuning point
+     - 1240 mV
+     -
+     -
+     - tune
+   * - worst excursion of Q's mean, any tuning point
+     - 1081 mV
+     -
+     -
+     - tune
+
+The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run). OUTQ swings 1.14 V peak to peak there, above its 1.0 V target, since the amplitude loop does not hold at VC = 3.0 V, and the co-simulated sequencer draws no VDDD current in this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - measured
+     - budget
+   * - allpass (ICFOA+ with its W buffer)
+     - 371.2 uA
+     - 250 uA
+   * - integrator (ICFOA- with its W buffer)
+     - 460.1 uA
+     - 300 uA
+   * - pin buffers, OUTI and OUTQ
+     - 89.2 and 94.1 uA
+     - 160 uA
+   * - rectifier and replica
+     - 83.5 uA
+     - 60 uA
+   * - agc, agood and servo
+     - 12.9, 21.3 and 5.9 uA
+     - 30 uA
+   * - bias and VCM
+     - 100.9 uA
+     - 30 uA
+   * - total (limit 1000 uA)
+     - 1239 uA
+     - 850 uA
+
 Model
 -----
 

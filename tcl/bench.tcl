@@ -25,7 +25,9 @@ proc bench::setup {} {
     file mkdir $dir
     set osdi [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]
     set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
+
+    # full precision in wrdata, since steps near a clock edge can be closer than its default nine digits
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15"
     foreach file [lsort $osdi] {
         puts $channel "osdi $file"
     }

@@ -80,6 +80,22 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 
 The main transient of run8 took 287, 263 and 279 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot), and run2's 302, 319 and 295 s, so run2 runs slightly over the 5-minute aim for one whole-circuit transient. A clean-clone `bash .ci/run` of this revision, before the pending list named the replica-clamp fault, took 2586 s (43 minutes) on 8 cores, over the 30-minute aim, and failed only because that fault's pd run stopped with "timestep too small" (see the pending list). The model bench took 388, 398 and 330 s a corner (model's wall_s, development runs with other benches sharing the machine). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, where the oscillation runs at 7.29 to 7.45 MHz, and its window still sees the amplitude settling, so its ss_cold figure is good to about 1.5 %/V.
 
+## Supply current by block
+
+The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). The oscillation runs at 1.14 V peak to peak on OUTQ there, above its 1.0 V target, because the amplitude loop does not hold at VC = 3.0 V. The sequencer is co-simulated RTL in this bench and draws no VDDD current.
+
+| block | measured, uA | budget, uA |
+|---|---|---|
+| allpass (ICFOA+ with its W buffer) | 371.2 | 250 |
+| integrator (ICFOA- with its W buffer) | 460.1 | 300 |
+| pin buffers, OUTI and OUTQ | 89.2 and 94.1 | 160 |
+| rectifier and replica | 83.5 | 60 |
+| agc, agood and servo | 12.9, 21.3 and 5.9 | 30 |
+| bias and VCM | 100.9 | 30 |
+| level shifters | 0.01 | |
+| sequencer (VDDD) | not simulated as cells here | 20 |
+| total (limit 1000) | 1239 | 850 |
+
 ## Drawn allpass
 
 | figure | value | run |
