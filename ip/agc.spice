@@ -1,49 +1,51 @@
-.subckt agc vsum vrep vc vcm vref kick kickb rng rngb ibias ena enab vdda vssa vg vqpre servoen
+.subckt agc vsum vrep vhi vc vcm vref kick kickb rng rngb ibias ena enab vdda vssa vg vqpre servoen vcmb z1 kap g1
 
 * bias
 xmb0 ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u         $ 10 uA reference
 xmb1 pb ibias vssa vssa sg13_hv_nmos w=4u l=2u
 xmb2 pb pb vdda vdda sg13_hv_pmos w=12u l=2u
 xmb3 pb ena vdda vdda sg13_hv_pmos w=0.5u l=0.5u          $ off when powered down
-xoffg vg enab vssa vssa sg13_hv_nmos w=0.5u l=2u          $ long, its leakage would bias the 0.2 uS error pair
+xoffg vg enab vssa vssa sg13_hv_nmos w=0.5u l=2u          $ long, its leakage would bias the error pair
 xofff vf enab vssa vssa sg13_hv_nmos w=0.5u l=2u
 
-* taps at a fifth of the sum and the replica
-* equal loads on both, so the loading does not move the amplitude
-xdsum1 vsum sumtap vssa rhigh w=0.5u l=736u               $ 2 MOhm
-xdsum2 sumtap vssa vssa rhigh w=0.5u l=177.4u             $ 3% under the replica's tap, centres i and q about 500 mV
-xdrep1 vrep reptap vssa rhigh w=0.5u l=736u
-xdrep2 reptap vssa vssa rhigh w=0.5u l=184u
+* error taps
+* the sum's tap lies a tenth of the way from vrep to vsum, so the pair sits near
+* 1.5 V and reads a tenth of the error. The reference tap lies 2.2% of the way
+* from vrep to vhi (1.1 vrep), which sets the balance 2.2% above the replica and,
+* with the sum string's own load, centres i and q about 500 mV.
+xtsum1 vsum sumtap vssa rhigh w=0.5u l=662u               $ 1.8 MOhm
+xtsum2 sumtap vrep vssa rhigh w=0.5u l=73.5u              $ 0.2 MOhm
+xtrep1 vhi reptap vssa rhigh w=0.5u l=359.6u              $ 0.98 MOhm, across one replica unit
+xtrep2 reptap vrep vssa rhigh w=0.5u l=8.1u
 
-* error ota, degenerated pair, linear past +/-100% of amplitude error
-xm1 sa pb vdda vdda sg13_hv_pmos w=1.2u l=2u              $ 1 uA tails
-xm2 sb pb vdda vdda sg13_hv_pmos w=1.2u l=2u
-xrs1 sa rs vssa rppd w=0.5u l=150u                        $ 0.16 MOhm in all
-xrs2 rs sb vssa rppd w=0.5u l=150u
-xm3 na reptap sa sa sg13_hv_pmos w=4u l=2u
-xm4 nb sumtap sb sb sg13_hv_pmos w=4u l=2u
-xm5 na na vssa vssa sg13_hv_nmos w=4u l=8u ng=4
-xm6 nb nb vssa vssa sg13_hv_nmos w=4u l=8u ng=4
-xm7 vg na vssa vssa sg13_hv_nmos w=1u l=8u                $ a quarter, 0.2 uS from the sum
-xm8 pd nb vssa vssa sg13_hv_nmos w=1u l=8u
-xm9 pd pd vdda vdda sg13_hv_pmos w=2u l=8u
-xm10 vg pd vdda vdda sg13_hv_pmos w=2u l=8u
+* error ota, nmos pair with split tails, linear past +/-100% of amplitude error
+* 0.4 uS from the sum, sized at ff_hot, whose growth rate per volt of r2b's gate
+* is about half of tt's: the loop crosses near 0.35 MHz there and 0.65 MHz at tt
+xm1 sa ibias vssa vssa sg13_hv_nmos w=0.4u l=2u           $ 1 uA tails, ten times the start's largest output
+xm2 sb ibias vssa vssa sg13_hv_nmos w=0.4u l=2u
+xrs1 sa rs vssa rppd w=0.5u l=290u                        $ 0.3 MOhm in all
+xrs2 rs sb vssa rppd w=0.5u l=290u
+xm3 na reptap sa vssa sg13_hv_nmos w=2u l=2u
+xm4 vg sumtap sb vssa sg13_hv_nmos w=2u l=2u
+xm5 na na vdda vdda sg13_hv_pmos w=4u l=2u
+xm6 vg na vdda vdda sg13_hv_pmos w=4u l=2u
 
-* loop filter, zero at 0.17 MHz and ripple pole at 1.2 MHz in the high range
-* the low range's integrating capacitor moves its zero to 0.05 MHz, because the
-* envelope there lags the gate by about half a period
+* loop filter, zero at 0.17 MHz and ripple pole at 2 MHz in the high range
+* both capacitors are four times larger in the low range, as c3 is
 xrz1 vg rz1 vssa rppd w=0.5u l=380u                       $ 0.8 MOhm in all
 xrz2 rz1 rz2 vssa rppd w=0.5u l=380u
 xrz3 rz2 rz3 vssa rppd w=0.5u l=380u
 xrz4 rz3 vf vssa rppd w=0.5u l=380u
 xcf vf vssa cap_cmim w=28.3u l=28.3u                      $ 1.2 pF
-xcp vg vssa cap_cmim w=11.5u l=11.5u                      $ 0.2 pF
-xcfa vf fa cap_cmim w=43.2u l=43.2u                       $ 4 pF in all
+xcp vg vssa cap_cmim w=8.2u l=8.2u                        $ 0.1 pF
+xcfa vf fa cap_cmim w=49u l=49u                           $ 3.6 pF
+xcpa vg pa cap_cmim w=14.1u l=14.1u                       $ 0.3 pF
 xs1 fa rng vssa vssa sg13_hv_nmos w=2u l=0.45u
+xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * filter preset, the balance of r2b's gate in each range
 * the high range balances near 2.3 V and lower at both ends, the low range in
-* proportion to vc. gout is 3.35 vcm - 0.15 vc in the high range and 0.80 vc in
+* proportion to vc. gout is 3.31 vcm - 0.15 vc in the high range and 0.79 vc in
 * the low range, each at or below the balance where the envelope grows fastest.
 xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
 xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u         $ passes vc up to 3.0 V, until kick has fallen
@@ -52,7 +54,7 @@ xrd2 taplow vssa vssa rhigh w=0.5u l=177.2u
 xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
 xst2 taplow rng tap vssa sg13_hv_nmos w=1u l=0.45u
 xrg1 gout gfb vssa rhigh w=0.5u l=228.6u
-xrg2 gfb vssa vssa rhigh w=0.5u l=103.9u                  $ left on at release, a switched divider drags gout down as kick falls
+xrg2 gfb vssa vssa rhigh w=0.5u l=105.8u                  $ left on at release, a switched divider drags gout down as kick falls
 xrg3 dt gfb vssa rhigh w=0.5u l=1524u                     $ takes 0.15 vc off the high range's preset
 xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the divider against the pair's gate
 
@@ -78,22 +80,91 @@ xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg too, it supplies 
 xkg4 gout release vg vdda sg13_hv_pmos w=8u l=0.45u
 xkc release vg cap_cmim w=1.5u l=1.5u                     $ 3.4 fF, returns the charge of the gates that open as kick falls
 
-* q preset, vcm + 0.85 vref through a gain of 1.85
-* the shorted state lies inside the final circle, so q starts above vref/sqrt(2)
-xkd2 vcm kick qa vssa sg13_hv_nmos w=1u l=0.45u
+* release point on the final circle
+* kick leaves c1 uncharged with q at vcm + vref sin(phi) and i at vcm + vref cos(phi),
+* where cot(phi) = (c2 + cy1 - cx1)/(c2 + cz1) holds the charge mode of c1 and c2 at
+* zero. x1's capacitance counts with a minus sign because the z copy carries its
+* current. With this revision's allpass phi is about 64 degrees in the high range
+* and 51 degrees in the low range. Each preset amplifier has a gain of 1 + k from a
+* tap at (vcm + k vref)/(1 + k), both switched by range.
+xkd2 vcmb kick qa vssa sg13_hv_nmos w=1u l=0.45u
 xkd3 vref kick qb vssa sg13_hv_nmos w=1u l=0.45u
-xrq1 qa qin vssa rhigh w=0.5u l=314u                      $ weighs vcm and vref 1 to 0.85
-xrq2 qb qin vssa rhigh w=0.5u l=369u
+xrq1 qa qin vssa rhigh w=0.5u l=73.5u                     $ 0.2 MOhm
+xrq2 qbh qin vssa rhigh w=0.5u l=81.8u                    $ sin 64 degrees
+xrq3 qbl qin vssa rhigh w=0.5u l=94.7u                    $ sin 51 degrees
+xri1 qa iin vssa rhigh w=0.5u l=73.5u
+xri2 ibh iin vssa rhigh w=0.5u l=167.9u                   $ cos 64 degrees
+xri3 ibl iin vssa rhigh w=0.5u l=116.9u                   $ cos 51 degrees
+xsq1 qb rngb qbh vssa sg13_hv_nmos w=1u l=0.45u
+xsq2 qb rng qbl vssa sg13_hv_nmos w=1u l=0.45u
+xsi1 qb rngb ibh vssa sg13_hv_nmos w=1u l=0.45u
+xsi2 qb rng ibl vssa sg13_hv_nmos w=1u l=0.45u
+
+* vcm buffer for the preset taps and the servo's preset
+* vcm comes from a 90 kOhm source, and the servo's capacitors would pull it
+* down by 0.5 V at the start of kick. A 1 uA tail stays on outside kick, so the
+* tail node does not collapse and couple the pair's gate charge into vcm.
+xm33 tbs pb vdda vdda sg13_hv_pmos w=48u l=2u ng=2        $ 40 uA, 20 ns into the low range's 9 pF
+xm34 tbs release tb vdda sg13_hv_pmos w=8u l=0.45u
+xm39 tb pb vdda vdda sg13_hv_pmos w=1.2u l=2u
+xm35 bc vcm tb tb sg13_hv_pmos w=16u l=1u ng=2
+xm36 vcmb vcmb tb tb sg13_hv_pmos w=16u l=1u ng=2
+xm37 bc bc vssa vssa sg13_hv_nmos w=8u l=1u
+xm38 vcmb bc vssa vssa sg13_hv_nmos w=8u l=1u
+
+* q preset amplifier into z2
 xm21 tqs pb vdda vdda sg13_hv_pmos w=96u l=2u ng=4        $ single-stage ota, 80 uA slews 8 pF of c3 in 0.1 us
 xm22 tqs release tq vdda sg13_hv_pmos w=8u l=0.45u
 xm23 qc qin tq tq sg13_hv_pmos w=16u l=1u ng=2
 xm24 vqpre qfb tq tq sg13_hv_pmos w=16u l=1u ng=2
 xm25 qc qc vssa vssa sg13_hv_nmos w=8u l=1u
 xm26 vqpre qc vssa vssa sg13_hv_nmos w=8u l=1u
-xrf1 vqpre qfb vssa rhigh w=0.5u l=170u                   $ 0.85 to 1 feedback
-xrf2 qfb vssa vssa rhigh w=0.5u l=200u
+xrf1 vqpre qfb vssa rhigh w=0.5u l=55u                    $ 10% over, for the ota's own gain and the buffer's offset
+xrf2 qfb qgh vssa rhigh w=0.5u l=55.6u
+xrf3 qfb qgl vssa rhigh w=0.5u l=64.4u
+xsq3 qgh rngb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xsq4 qgl rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
-* servo enable, low during kick so that the servo's filter restarts from vcm
+* i preset amplifier into z1, a copy
+xm27 tis pb vdda vdda sg13_hv_pmos w=96u l=2u ng=4
+xm28 tis release ti vdda sg13_hv_pmos w=8u l=0.45u
+xm29 ic iin ti ti sg13_hv_pmos w=16u l=1u ng=2
+xm30 vipre ifb ti ti sg13_hv_pmos w=16u l=1u ng=2
+xm31 ic ic vssa vssa sg13_hv_nmos w=8u l=1u
+xm32 vipre ic vssa vssa sg13_hv_nmos w=8u l=1u
+xrf4 vipre ifb vssa rhigh w=0.5u l=54.2u                  $ low, the feedback node's pole sits above the ota's
+xrf5 ifb igh vssa rhigh w=0.5u l=114.2u
+xrf6 ifb igl vssa rhigh w=0.5u l=79.5u
+xsi3 igh rngb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xsi4 igl rng vssa vssa sg13_hv_nmos w=1u l=0.45u
+
+* kick phases
+* the allpass's own switches short c1 and c2 for the first 60 ns of kick, then
+* z1 is driven to the i preset for the rest, while q stays on its preset and y1
+* follows q on c1. The split comes from an rc delay of kick, about 40 to 100 ns over
+* the corners.
+xdl1 kick kd0 vssa rhigh w=0.5u l=103u                    $ 0.28 MOhm
+xdl2 kd0 vssa cap_cmim w=13.2u l=13.2u                    $ 0.26 pF
+xdl3 kdb kd0 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xdl4 kdb kd0 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xdl5 kdl kdb vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xdl6 kdl kdb vdda vdda sg13_hv_pmos w=1u l=0.4u
+xka1 ka1 kickb vdda vdda sg13_hv_pmos w=4u l=0.4u         $ kap = kick and not kdl
+xka2 kap kdl ka1 vdda sg13_hv_pmos w=4u l=0.4u
+xka3 kap kickb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xka4 kap kdl vssa vssa sg13_hv_nmos w=1u l=0.45u
+xkz1 kz1 kickb vdda vdda sg13_hv_pmos w=2u l=0.4u         $ zon = kick and kdl
+xkz2 zon kdb kz1 vdda sg13_hv_pmos w=2u l=0.4u
+xkz3 zon kickb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xkz4 zon kdb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xkz5 vipre zon z1 vssa sg13_hv_nmos w=2u l=0.45u          $ small, every 10 fF on z1 moves the i/q balance by 1.5%
+
+* r1 held off during kick
+xg1 vc kickb g1 vssa sg13_hv_nmos w=1u l=0.45u
+xg2 vc kick g1 vdda sg13_hv_pmos w=1u l=0.45u
+xg3 g1 kick vssa vssa sg13_hv_nmos w=0.5u l=20u           $ weak, the pass gates turn on before it turns off
+
+* servo enable, low during kick so that the servo restarts from its preset
 xse1 servoenb ena vdda vdda sg13_hv_pmos w=1u l=0.4u
 xse2 servoenb kickb vdda vdda sg13_hv_pmos w=1u l=0.4u
 xse3 servoenb ena servomid vssa sg13_hv_nmos w=1u l=0.45u

@@ -12,13 +12,13 @@ xlqsign qsign qsign_d vddd vssa lvldn
 xbias ena enab vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda vssa bias
 
 * oscillator core
-xap q i z1 vc vcm ib1 ena enab rng rngb kick vdda vssa allpass
+xap q i z1 g1 vcm ib1 ena enab rng rngb kap vdda vssa allpass
 xint i q vc vg vcm ib2 ena enab rng kick kickb vpre vdda vssa integrator
-xservo q vcm z1 ib8 servoen vdda vssa servo
+xservo q vcm vcmb z1 ib8 ena servoen rng vdda vssa servo_banked
 
 * amplitude loop
 xrect i q vcm vref ib5 ena enab vsum vrep vhi vlo vdda vssa rectifier
-xagc vsum vrep vc vcm vref kick kickb rng rngb ib6 ena enab vdda vssa vg vpre servoen agc
+xagc vsum vrep vhi vc vcm vref kick kickb rng rngb ib6 ena enab vdda vssa vg vpre servoen vcmb z1 kap g1 agc
 xagood vsum vhi vlo q vcm ib7 ena enab vdda vssa agood qsign agood
 
 * pin buffers
@@ -33,4 +33,6 @@ cw4 vc vssa 100f
 cw5 vg vssa 20f
 cw6 outi vssa 50f
 cw7 outq vssa 50f
+cw8 g1 vssa 20f
+cw9 kap vssa 20f
 .ends
