@@ -70,7 +70,7 @@ xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
 xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u       $ holds the output device off outside kick
-xm14 t2s pb vdda vdda sg13_hv_pmos w=160u l=2u ng=4       $ 0.13 mA pull-up, charges the low range's 4 pF in the kick
+xm14 t2s pb vdda vdda sg13_hv_pmos w=160u l=2u ng=4       $ 0.13 mA pull-up, charges the low range's 4.8 pF in the kick
 xm20 t2s release gout vdda sg13_hv_pmos w=8u l=0.45u
 xm19 gout gb vssa vssa sg13_hv_nmos w=16u l=0.5u ng=2
 xcg gb gout cap_cmim w=18.3u l=18.3u                      $ 0.5 pF, the output pole sits on the filter capacitors
