@@ -47,8 +47,8 @@ xs2 pa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 * the high range balances near 2.3 V and lower at both ends, the low range in
 * proportion to vc. gout is 3.31 vcm - 0.15 vc in the high range and 0.79 vc in
 * the low range, each at or below the balance where the envelope grows fastest.
-xkd1 vc kick dt vssa sg13_hv_nmos w=1u l=0.45u
-xkd4 vc release dt vdda sg13_hv_pmos w=2u l=0.45u         $ passes vc up to 3.0 V, until kick has fallen
+xkd1 vc pre dt vssa sg13_hv_nmos w=1u l=0.45u
+xkd4 vc preb dt vdda sg13_hv_pmos w=2u l=0.45u            $ passes vc up to 3.0 V
 xrd1 dt taplow vssa rhigh w=0.5u l=447.8u                 $ 1.7 MOhm string, tap at 0.284 vc
 xrd2 taplow vssa vssa rhigh w=0.5u l=177.2u
 xst1 vcm rngb tap vssa sg13_hv_nmos w=1u l=0.45u
@@ -60,25 +60,50 @@ xcgf gout gfb cap_cmim w=3.2u l=3.2u                      $ 15 fF, flattens the 
 
 * preset amplifier, pmos pair for taps near vcm
 * kickb rises before kick falls, so the amplifiers are switched by a local
-* inverter of kick and keep driving vg and vf until the pass gates are open
+* inverter of kick and keep driving their nodes until the pass gates are open
 xrl1 release kick vssa vssa sg13_hv_nmos w=1u l=0.45u
 xrl2 release kick vdda vdda sg13_hv_pmos w=2u l=0.4u
+
+* the filter's preset runs from enable until kick falls
+* 160 ns of kick did not settle the low range's 4.8 pF at ss_cold. A latch set
+* by kick and cleared while disabled ends the preset at release.
+xlt1 done kickb vdda vdda sg13_hv_pmos w=2u l=0.4u        $ set by kick
+xlt2 done enab vssa vssa sg13_hv_nmos w=1u l=0.45u        $ cleared while disabled
+xlt3 doneb done vssa vssa sg13_hv_nmos w=0.5u l=2u        $ weak keeper
+xlt4 doneb done vdda vdda sg13_hv_pmos w=0.5u l=2u
+xlt5 done doneb vssa vssa sg13_hv_nmos w=0.5u l=4u
+xlt6 done doneb vdda vdda sg13_hv_pmos w=0.5u l=4u
+xpr1 preb ena vdda vdda sg13_hv_pmos w=1u l=0.4u          $ pre = ena and (kick or not done)
+xpr2 preb doneb pr1 vdda sg13_hv_pmos w=2u l=0.4u
+xpr3 pr1 kick vdda vdda sg13_hv_pmos w=2u l=0.4u
+xpr4 preb ena pr2 vssa sg13_hv_nmos w=1u l=0.45u
+xpr5 pr2 doneb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpr6 pr2 kick vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpr7 pre preb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpr8 pre preb vdda vdda sg13_hv_pmos w=2u l=0.4u
+
+* r2b held off until kick, so the loop does not grow into clipping in the bias wait
+xwt1 wait enab vssa vssa sg13_hv_nmos w=1u l=0.45u        $ wait = ena and not done, with no race against kick's fall
+xwt2 wait done vssa vssa sg13_hv_nmos w=1u l=0.45u
+xwt3 wait enab wt1 vdda sg13_hv_pmos w=2u l=0.4u
+xwt4 wt1 done vdda vdda sg13_hv_pmos w=2u l=0.4u
+xwt5 vg wait vssa vssa sg13_hv_nmos w=1u l=0.45u
 xm11 t1s pb vdda vdda sg13_hv_pmos w=24u l=2u             $ 20 uA tail
-xm12 t1s release tp vdda sg13_hv_pmos w=4u l=0.45u        $ preset amplifiers draw current only during kick
+xm12 t1s preb tp vdda sg13_hv_pmos w=4u l=0.45u           $ preset amplifiers draw current only before release
 xm15 ga gfb tp tp sg13_hv_pmos w=8u l=1u
 xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
 xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
 xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
-xm13 gb release vssa vssa sg13_hv_nmos w=1u l=0.45u       $ holds the output device off outside kick
+xm13 gb preb vssa vssa sg13_hv_nmos w=1u l=0.45u          $ holds the output device off after release
 xm14 t2s pb vdda vdda sg13_hv_pmos w=160u l=2u ng=4       $ 0.13 mA pull-up, charges the low range's 4.8 pF in the kick
-xm20 t2s release gout vdda sg13_hv_pmos w=8u l=0.45u
+xm20 t2s preb gout vdda sg13_hv_pmos w=8u l=0.45u
 xm19 gout gb vssa vssa sg13_hv_nmos w=16u l=0.5u ng=2
 xcg gb gout cap_cmim w=18.3u l=18.3u                      $ 0.5 pF, the output pole sits on the filter capacitors
-xkg1 gout kick vf vssa sg13_hv_nmos w=8u l=0.45u
-xkg2 gout release vf vdda sg13_hv_pmos w=8u l=0.45u        $ an nmos alone stops near 2.2 V
-xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg too, it supplies the charge of r2b's gate at release
+xkg1 gout pre vf vssa sg13_hv_nmos w=8u l=0.45u
+xkg2 gout preb vf vdda sg13_hv_pmos w=8u l=0.45u           $ an nmos alone stops near 2.2 V
+xkg3 gout kick vg vssa sg13_hv_nmos w=8u l=0.45u          $ vg in kick only, it supplies the charge of r2b's gate at release
 xkg4 gout release vg vdda sg13_hv_pmos w=8u l=0.45u
-xkc release vg cap_cmim w=1.5u l=1.5u                     $ 3.4 fF, returns the charge of the gates that open as kick falls
+xkc preb vg cap_cmim w=1.5u l=1.5u                        $ 3.4 fF, returns the charge of the gates that open at release
 
 * release point on the final circle
 * kick leaves c1 uncharged with q at vcm + vref sin(phi) and i at vcm + vref cos(phi),

@@ -42,13 +42,15 @@ xm12 p1 p1 vdda vdda sg13_hv_pmos w=1u l=8u
 xm13 vi p1 vdda vdda sg13_hv_pmos w=1u l=8u
 
 * integrating capacitor and series zero
+* returned to vcm, so that kick presets it without moving any charge. Its
+* current into vcm is the integrator's, under 0.1 uA.
 xrz1 vi rz1 vssa rppd w=0.5u l=413u                       $ 0.86 MOhm in all, sets the proportional gain
 xrz2 rz1 rz2 vssa rppd w=0.5u l=413u
 xrz3 rz2 rz3 vssa rppd w=0.5u l=413u
 xrz4 rz3 zc vssa rppd w=0.5u l=413u
-xci zc vssa cap_cmim w=36.5u l=36.5u                      $ 2 pF
+xci zc vcm cap_cmim w=36.5u l=36.5u                       $ 2 pF
 xcia zc ca cap_cmim w=63.2u l=63.2u                       $ 6 pF, low range
-xsi ca rng vssa vssa sg13_hv_nmos w=2u l=0.45u
+xsi ca rng vcm vssa sg13_hv_nmos w=2u l=0.45u
 
 * output stage, 5 uS into z1 and linear to +/-3 uA
 * vi rising takes current out of z1, which lowers q's mean
