@@ -13,8 +13,9 @@ xcfa qf fa cap_cmim w=17.3u l=17.3u                       $ 0.45 pF, low range
 xsf fa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
 * preset during kick and while disabled
-* qf, vi and the zero node go to vcm, from the kick's own buffer, where the output stage carries the
-* typical z offset's correction, so the current into z1 does not step at release
+* qf, vi and the zero node go to vcm from the kick's own buffer. The output
+* stage then carries the middle of the z offsets seen over the corners, so the
+* current into z1 does not step at release.
 xk1 vcmb clear qf vssa sg13_hv_nmos w=1u l=0.45u
 xk2 vcmb clear vi vssa sg13_hv_nmos w=1u l=0.45u
 xk3 vcmb clear zc vssa sg13_hv_nmos w=2u l=0.45u
