@@ -410,7 +410,7 @@ proc bench::run_from_enable {name title target range timing search} {
             }]
         }
         try_figure amp_max_after_kick_mv {
-            expr {[amplitude_after $t $pins $frequency $kick_end] * 1e3}
+            expr {[amplitude_after $t $core $frequency $kick_end] * 1e3}
         }
     }
     try_figure q_excursion_mv {
@@ -428,7 +428,7 @@ proc bench::run_from_enable {name title target range timing search} {
     try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
 }
 
-# largest per-period amplitude of any of the outputs from a time on
+# largest per-period amplitude of any of the signals from a time on
 proc bench::amplitude_after {t outputs frequency from} {
     set largest {}
     foreach values $outputs {
@@ -513,7 +513,7 @@ proc bench::fixed_vc_result {name timing} {
         puts stderr "$name: kick never ended"
     } else {
         set after [slice $wave $kick_end $quiet]
-        set outputs [list [measure::column $after v(outi)] [measure::column $after v(outq)]]
+        set outputs [list [measure::column $after v(xdut.i)] [measure::column $after v(xdut.q)]]
         if {[catch {amplitude_after [measure::column $after time] $outputs $frequency $kick_end} largest]} {
             puts stderr "$name: no amplitude after kick: $largest"
         } else {
