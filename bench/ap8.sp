@@ -16,12 +16,14 @@ cpin outi 0 2p
 crect i 0 20f
 
 * the servo holds z1, and so the mean of i, at vcm as it holds q's in the loop
-xservo i vcm z1 ib8 vdda vdda 0 servo
+xservo i vcm vcm z1 ib8 vdda srun 0 vdda 0 servo
 
 * q from the integrator's output impedance; kick releases c1 and c2 at zero volts, as in the loop
 vq qs 0 sin(0.8 0.5 8e6 0.6u 0 0)
 rq qs q 100
 vkick kick 0 pwl(0 0 0.05u {vdd} 0.6u {vdd} 0.601u 0)
+* the servo holds its preset for the first 0.3 us, as kick does in the loop
+vsrun srun 0 pwl(0 0 0.3u 0 0.301u {vdd})
 
 vdda vdda 0 pwl(0 0 0.05u {vdd})
 vvcm vcms 0 0.8

@@ -160,7 +160,8 @@ xbias vdda 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda 0 bias
 xbufi i outi ib3 vdda 0 vdda 0 pinbuf
 xrect i q vcm vref ib5 vdda 0 vsum vrep vhi vlo vdda 0 rectifier
 xgood vsum vhi vlo q vcm ib7 vdda 0 vdda 0 agood qsign agood
-xservo q vcm z1 ib8 vdda vdda 0 servo
+xservo q vcm vcm z1 ib8 vdda srun $rng vdda 0 servo
+vsrun srun 0 pwl(0 0 0.3u 0 0.301u {vdd})
 xl4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
 xl6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 cli outi 0 2p
@@ -240,7 +241,9 @@ proc model::amplitude_deck {range amplitude} {
     set name model_amplitude_${range}_[expr {round($amplitude * 100)}]
     set body "
 xrect i q vcm vref ib5 vdda 0 vsum vrep vhi vlo vdda 0 rectifier
-xagc vsum vrep vc vcm vref kick kickb $rng $rngb ib6 vdda 0 vdda 0 vg vpre servoen agc
+xagc vsum vrep vhi vc vcm vref kick kickb $rng $rngb ib6 vdda 0 vdda 0 vg vpre servoen vcmb z1 kap g1 agc
+cz1 z1 0 0.2p
+cg1 g1 0 20f
 cvg vg 0 30f
 cvpre vpre 0 0.5p
 cvsum vsum 0 50f

@@ -22,14 +22,13 @@ ven ens 0 pwl(0 0 0.12u 0 0.121u {vddd} 0.45u {vddd} 0.451u 0)
 ren ens en 200
 cli outi 0 2p
 clq outq 0 2p
-* reltol 1e-4 and no klu: at 1e-3, or with klu, runs with the icfoa+'s replica gates floating
-* stopped with timestep too small on the standard cells
+* reltol 1e-4, no klu and a 1 ns step: other settings stopped with timestep too small on the
+* standard cells as enable fell or at a clock edge, with and without the replica-clamp fault
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(xdut.ena)
-* the maximum step is 2 ns, because with 10 ns steps ngspice stopped at a clock edge (timestep too small) at tt and ss_cold
-tran 10n 8u 0 2n uic
+tran 10n 8u 0 1n uic
 meas tran ena_on max v(xdut.ena) from=0.3u to=0.45u
 meas tran ia_stopped avg i(vdda) from=5.5u to=6u
 meas tran id_stopped avg i(vddd) from=5.5u to=6u

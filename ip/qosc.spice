@@ -14,7 +14,7 @@ xbias ena enab vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda vssa bias
 * oscillator core
 xap q i z1 g1 vcm ib1 ena enab rng rngb kap vdda vssa allpass
 xint i q vc vg vcm ib2 ena enab rng kick kickb vpre vdda vssa integrator
-xservo q vcm vcmb z1 ib8 ena servoen rng vdda vssa servo_banked
+xservo q vcm vcmb z1 ib8 ena servoen rng vdda vssa servo
 
 * amplitude loop
 xrect i q vcm vref ib5 ena enab vsum vrep vhi vlo vdda vssa rectifier

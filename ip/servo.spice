@@ -1,4 +1,4 @@
-.subckt servo_banked q vcm vcmb z1 ibias ena run rng vdda vssa
+.subckt servo q vcm vcmb z1 ibias ena run rng vdda vssa
 
 * pi servo on the charge mode of c1 and c2
 * the mode integrates the current into z1 at 1/(c1 - c2), so the loop is a double
@@ -68,15 +68,3 @@ xm21 p2 p2 vdda vdda sg13_hv_pmos w=4u l=4u
 xm22 z1 p2 vdda vdda sg13_hv_pmos w=3.95u l=4u            $ with the drain step, about zero at vi = vcm, the middle of the z offsets over the corners
 .ends
 
-* high range, for the allpass bench
-* a bench that starts from zero with ena high never sees a kick, so the wrapper
-* holds the preset for the first 0.3 us itself
-.subckt servo q vcm z1 ibias ena vdda vssa
-xservo q vcm vcm z1 ibias ena run vssa vdda vssa servo_banked
-xd1 ena d0 vssa rhigh w=0.5u l=368u                       $ 1 MOhm
-xd2 d0 vssa cap_cmim w=18.3u l=18.3u                      $ 0.5 pF
-xd3 d1 d0 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xd4 d1 d0 vdda vdda sg13_hv_pmos w=1u l=0.4u
-xd5 run d1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xd6 run d1 vdda vdda sg13_hv_pmos w=1u l=0.4u
-.ends
