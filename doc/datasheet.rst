@@ -94,12 +94,14 @@ Operating conditions
 Operation
 ---------
 
-EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 8 cycles for the bias, and holds kick for 4 cycles. Kick shorts C1 and C2, presets Q to VCM + VREF/sqrt(2) and presets the amplitude filter, so the loop is released near its final circle. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down.
+EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 8 cycles for the bias, and holds kick for 4 cycles. The amplitude filter is preset from EN on, and R2b's gate is held off until kick. Kick holds R1's gate low, shorts C1 and C2 for its first 60 ns, then drives Z1 to VCM + VREF cos(phi) while Q is held at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. The servo's integrator is preset at the same time. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down.
 
 Results
 -------
 
 Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`), with the netlists, seeds and benches that `bash .ci/run` uses. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window.
+
+The tune rows' figures below are from the previous revision's loop. With this revision's servo and amplitude loop, tune stopped with "timestep too small" at VC = 3.0 V in the low range at tt, so it printed no point there, and its other points at tt still clipped or swung (development run); it was not run at ss_cold and ff_hot before the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -114,94 +116,129 @@ Every row of the specification and of the project is listed with its limit and i
      - view
    * - EN to READY, 8 MHz (function, function_tt)
      - at most 5 us
-     - 3.12 us
-     - 4.64 us
-     - 4.36 us
+     - 2.64 us
+     - 3.96 us
+     - 3.60 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz (settle_8mhz)
      - at most 3 us
-     - 1.23 us
-     - 4.18 us, missed
-     - 2.63 us
+     - 0.62 us
+     - 2.14 us
+     - 2.24 us
      - run8
      - schematic, allpass extracted
    * - amplitude I, 8 MHz (amp_i_8mhz)
      - 450 to 550 mV
-     - 504 mV
-     - 544 mV
-     - 534 mV
+     - 520 mV
+     - 525 mV
+     - 540 mV
      - run8
      - schematic, allpass extracted
    * - amplitude Q, 8 MHz (amp_q_8mhz)
      - 450 to 550 mV
-     - 561 mV, missed
-     - 565 mV, missed
-     - 622 mV, missed
+     - 557 mV, missed
+     - 536 mV
+     - 607 mV, missed
      - run8
      - schematic, allpass extracted
    * - I/Q phase error, 8 MHz (iq_phase_8mhz)
      - at most 3 deg
-     - 0.29 deg
-     - 0.61 deg
-     - 0.09 deg
+     - 0.42 deg
+     - 0.49 deg
+     - 0.13 deg
      - run8
      - schematic, allpass extracted
    * - THD at the pins, 8 MHz (thd_8mhz), core in parentheses
      - at most 2%
-     - 2.15% (1.43%), missed
-     - 1.67% (1.17%)
-     - 7.73% (2.03%), missed
+     - 1.48% (1.42%)
+     - 1.33% (1.33%)
+     - 5.01% (1.54%), missed
      - run8
      - schematic, allpass extracted
    * - AGC overshoot, 5% VREF step (agc_overshoot)
      - at most 25%
-     - 6.2%
-     - no figure, missed
-     - 38%, missed
+     - 19.0%
+     - 31.5%, missed
+     - 7.0%
      - run8
      - schematic, allpass extracted
    * - frequency after the VC search (run8_frequency)
      - 7.84 to 8.16 MHz
-     - 8.11 MHz
-     - 8.13 MHz
-     - 7.98 MHz
+     - 8.00 MHz
+     - 7.94 MHz
+     - 8.03 MHz
      - run8
      - schematic, allpass extracted
    * - settling, 2 MHz (settle_2mhz)
      - at most 10 us
-     - 4.97 us
-     - 5.48 us
-     - 6.56 us
+     - 4.01 us
+     - 4.52 us
+     - 3.50 us
      - run2
      - schematic, allpass extracted
    * - amplitude I, 2 MHz (amp_i_2mhz)
      - 450 to 550 mV
-     - 500 mV
-     - 492 mV
-     - 522 mV
+     - 517 mV
+     - 506 mV
+     - 538 mV
      - run2
      - schematic, allpass extracted
    * - amplitude Q, 2 MHz (amp_q_2mhz)
      - 450 to 550 mV
-     - 521 mV
-     - 513 mV
-     - 555 mV, missed
+     - 518 mV
+     - 505 mV
+     - 542 mV
      - run2
      - schematic, allpass extracted
    * - THD at the pins, 2 MHz (thd_2mhz)
      - at most 2%
-     - 1.58%
-     - 1.19%
-     - 2.23%, missed
+     - 1.12%
+     - 0.81%
+     - 2.22%, missed
      - run2
      - schematic, allpass extracted
    * - frequency after the VC search (run2_frequency)
      - 1.96 to 2.04 MHz
-     - 2.013 MHz
-     - 2.008 MHz
-     - 1.983 MHz
+     - 1.995 MHz
+     - 1.992 MHz
+     - 2.000 MHz
      - run2
+     - schematic, allpass extracted
+   * - largest amplitude after kick, core, 8 MHz (kick_amplitude_8mhz)
+     - at most 600 mV
+     - 573 mV
+     - 566 mV
+     - 578 mV
+     - run8
+     - schematic, allpass extracted
+   * - Q's mean from VCM, 8 MHz (q_mean_8mhz)
+     - at most 50 mV
+     - 7 mV
+     - 17 mV
+     - 7 mV
+     - run8
+     - schematic, allpass extracted
+   * - largest amplitude after kick, core, 2 MHz (kick_amplitude_2mhz)
+     - at most 600 mV
+     - 516 mV
+     - 505 mV
+     - 533 mV
+     - run2
+     - schematic, allpass extracted
+   * - Q's mean from VCM, 2 MHz (q_mean_2mhz)
+     - at most 50 mV
+     - 2 mV
+     - 27 mV
+     - 15 mV
+     - run2
+     - schematic, allpass extracted
+   * - largest amplitude after kick and Q's mean at the tune points (tune_kick_amplitude, tune_q_mean)
+     - at most 600 mV and 50 mV
+     - no figure, missed
+     - no figure, missed
+     - no figure, missed
+     - tune
      - schematic, allpass extracted
    * - high range at VC_lo (tune_high_min_tt, tune_high_min)
      - at most 4 MHz (tt), 6 MHz
@@ -268,7 +305,7 @@ Every row of the specification and of the project is listed with its limit and i
      - schematic
    * - active current, VC = 3.0 V (idd_active)
      - at most 1.0 mA
-     - 1.239 mA, missed
+     - 1.299 mA, missed
      - 
      - 
      - active
@@ -277,7 +314,7 @@ Every row of the specification and of the project is listed with its limit and i
      - at most 2 uA
      - 
      - 
-     - 1.74 uA
+     - 1.66 uA
      - pd
      - schematic, allpass extracted, sequencer as routed cells
    * - ICFOA peaking on loop loads (icfoa_peaking)
@@ -296,9 +333,9 @@ Every row of the specification and of the project is listed with its limit and i
      - schematic
    * - model frequency against the transistors (model_frequency)
      - at most 3%
-     - 1.88%
-     - 0.93%
-     - 2.96%
+     - 1.65%
+     - 0.50%
+     - 2.83%
      - model
      - model against schematic, allpass extracted
    * - sequencer bench around the model, failures (seq_bench)
@@ -375,7 +412,7 @@ Every row of the specification and of the project is listed with its limit and i
 Start-up and supply figures
 ---------------------------
 
-The whole-circuit benches also print how the loop leaves kick and how its charge mode holds. These figures gate nothing yet. They are from development runs of this revision, schematic with the allpass extracted (run8 at tt, ss_cold and ff_hot, and tune at tt).
+The whole-circuit benches also print how the loop leaves kick and how its charge mode holds. The largest amplitude after kick and Q's mean from VCM are project rows (see Results). These are development runs of this revision, schematic with the allpass extracted.
 
 .. list-table::
    :header-rows: 1
@@ -385,38 +422,33 @@ The whole-circuit benches also print how the loop leaves kick and how its charge
      - ss_cold
      - ff_hot
      - bench
-   * - Q's mean less VCM in the first period after kick
-     - +114 mV
-     - +115 mV
-     - +108 mV
+   * - Q's mean less VCM in the first period after kick, 8 MHz
+     - +14 mV
+     - +9 mV
+     - +1 mV
      - run8
-   * - initial envelope rate after kick
-     - -0.23 per us
+   * - Q's mean less VCM in the first period after kick, 2 MHz
+     - +56 mV
+     - +97 mV
+     - +52 mV
+     - run2
+   * - initial envelope rate after kick, 8 MHz
+     - -0.07 per us
+     - -0.56 per us
+     - -0.45 per us
+     - run8
+   * - initial envelope rate after kick, 2 MHz
+     - -0.05 per us
      - -0.22 per us
-     - -0.77 per us
+     - +0.13 per us
+     - run2
+   * - radius of I and Q just after kick, 8 MHz
+     - 548 mV
+     - 547 mV
+     - 511 mV
      - run8
-   * - largest amplitude after kick, 8 MHz
-     - 576 mV
-     - 638 mV
-     - 653 mV
-     - run8
-   * - worst excursion of Q's mean from VCM in the measurement window, 8 MHz
-     - 83 mV
-     - 117 mV
-     - 45 mV
-     - run8
-   * - largest amplitude after kick, any tuning point
-     - 1240 mV
-     -
-     -
-     - tune
-   * - worst excursion of Q's mean, any tuning point
-     - 1081 mV
-     -
-     -
-     - tune
 
-The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run). OUTQ swings 1.14 V peak to peak there, above its 1.0 V target, since the amplitude loop does not hold at VC = 3.0 V, and the co-simulated sequencer draws no VDDD current in this bench.
+The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run). The start at VC = 3.0 V still runs away, so OUTQ swings 2.24 V peak to peak there instead of 1.0 V, and the co-simulated sequencer draws no VDDD current in this bench.
 
 .. list-table::
    :header-rows: 1
@@ -425,25 +457,25 @@ The active bench puts each block of the top netlist on its own VDDA branch (tt, 
      - measured
      - budget
    * - allpass (ICFOA+ with its W buffer)
-     - 371.2 uA
+     - 377.1 uA
      - 250 uA
    * - integrator (ICFOA- with its W buffer)
-     - 460.1 uA
+     - 492.5 uA
      - 300 uA
    * - pin buffers, OUTI and OUTQ
-     - 89.2 and 94.1 uA
+     - 95.0 and 100.4 uA
      - 160 uA
    * - rectifier and replica
-     - 83.5 uA
+     - 81.0 uA
      - 60 uA
    * - agc, agood and servo
-     - 12.9, 21.3 and 5.9 uA
+     - 13.8, 21.7 and 16.9 uA
      - 30 uA
    * - bias and VCM
      - 100.9 uA
      - 30 uA
    * - total (limit 1000 uA)
-     - 1239 uA
+     - 1299 uA
      - 850 uA
 
 Model
@@ -461,25 +493,25 @@ qosc_model is a real-number SystemVerilog model with the ports of qosc, the anal
      - model / transistors, 2 MHz
      - freq_error_pct
    * - tt
-     - 2.353 V
-     - 8.015 / 7.928 MHz
-     - 2.470 V
-     - 2.011 / 2.049 MHz
-     - 1.88%
+     - 2.368 V
+     - 8.016 / 8.024 MHz
+     - 2.487 V
+     - 2.009 / 2.043 MHz
+     - 1.65%
    * - ss_cold
-     - 2.486 V
-     - 8.048 / 7.973 MHz
-     - 2.573 V
-     - 2.004 / 2.008 MHz
-     - 0.93%
+     - 2.494 V
+     - 8.039 / 8.070 MHz
+     - 2.582 V
+     - 2.002 / 2.012 MHz
+     - 0.50%
    * - ff_hot
-     - 2.355 V
-     - 8.128 / 7.895 MHz
-     - 2.509 V
-     - 2.017 / 2.059 MHz
-     - 2.96%
+     - 2.390 V
+     - 8.100 / 7.979 MHz
+     - 2.544 V
+     - 2.007 / 2.066 MHz
+     - 2.83%
 
-These are model figures against schematic, allpass extracted (model bench, development runs). The ff_hot figure meets the 3% row by 0.04%. The model runs 1% to 3% above the transistors at 8 MHz, of which about 1.3% comes from the ripple on R2b's gate under the closed amplitude loop, which the block runs cannot include. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
+These are model figures against schematic, allpass extracted (model bench, development runs). The ff_hot figure meets the 3% row by 0.17%. The largest errors are at 2 MHz, where the model runs 0.5% to 2.8% under the transistors, and at 8 MHz at ff_hot, where it runs 1.5% above them. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
 
 Long records
 ------------
@@ -544,28 +576,25 @@ Each block's shortest bench, run8 and tune ran once at the crossings outside CI 
 Open rows
 ---------
 
-The rows below are not met. Each stands in the pending list with its best figure, and the design notes record the three cuts tried against each ("Open rows and their attempts").
+The rows below are not met. Each stands in the pending list with its best figure, and the design notes record the four cuts tried against each ("Open rows and their attempts").
 
 .. list-table::
    :header-rows: 1
 
    * - rows
      - state
-   * - tuning range (eight tune rows), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz
-     - the amplitude loop holds no steady point at VC = 3.0 V in either range nor at the low end of the low range, and at the high range's low end Q reaches 619 to 641 mV
-   * - settle_8mhz
-     - 4.18 us at ss_cold, where Q's mean drifts because the proportional servo does not hold it within 50 mV
-   * - amp_q_8mhz, amp_q_2mhz
-     - Q runs 4% to 16% above I, since the allpass keeps X1's capacitive current in its Z copy
+   * - tuning range (eight tune rows), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz, tune_kick_amplitude, tune_q_mean
+     - the starts at VC = 3.0 V still run away, and tune stops with "timestep too small" at VC = 3.0 V in the low range at tt
+   * - amp_q_8mhz
+     - 557 mV at tt and 607 mV at ff_hot, since the allpass keeps X1's capacitive current in its Z copy
    * - thd_8mhz, thd_2mhz
-     - 2.15% (tt) and 7.73% (ff_hot) at 8 MHz, 2.23% at 2 MHz at ff_hot, where Q's swing about its high mean clips in the pin buffer
+     - 5.01% at 8 MHz and 2.22% at 2 MHz at ff_hot, where Q's larger swing clips in the pin buffer
    * - agc_overshoot
-     - 38% at ff_hot, and no figure at ss_cold
+     - 31.5% at ss_cold, where the envelope rings with about a 2.5 us period
    * - idd_active
-     - 1.239 mA against 1.0 mA, the ICFOAs' class-AB branches and the bias block's outputs
+     - 1.299 mA against 1.0 mA, with the start at VC = 3.0 V running away
    * - allpass_amplitude
-     - 448.5 mV at ff_hot on the extracted allpass, the same X1 current
-
+     - the extracted allpass's I misses at the corners where X1's current is largest
 
 Plots
 -----

@@ -179,49 +179,90 @@ With the routed sequencer in pd, the planted fault that leaves the ICFOA+'s repl
 
 Gear integration at reltol 1e-4 with the default solver and the 2 ns maximum step ran every case tried: the faulted deck to the end at tt (92.2 uA) and ss_cold (148.7 uA) and to 6 us at ff_hot, and the product deck to the end at ff_hot (1.745 uA, against 1.741 uA at reltol 1e-3) and to 1.2 us at tt and ss_cold. pd now uses it. A run at ff_hot took 374 s of processor time over 8 us (development run).
 
+With the fourth cut's servo and amplitude loop the same setting stopped at tt without the fault, at 0.4504 us as EN fell. At reltol 1e-4, 100 Newton iterations a step (itl4) did not help at tt, a 1 TOhm shunt on every node stopped at tt and ss_cold, and trapezoidal integration stopped at 0.40 us at tt with the fault. A 1 ns maximum step ran all six cases to the end: pd reads 0.077 uA (tt), 0.047 uA (ss_cold) and 1.663 uA (ff_hot), and the fault 92.9, 147.0 and 17.5 uA (development runs on copies with and without the patch), so pd now runs on a 1 ns step. The standard cells' convergence in ngspice is fragile at every such edge, and a change anywhere in the circuit can move where it fails.
+
+Charge mode and start of the fourth cut
+---------------------------------------
+The servo is a PI controller on the charge mode of C1 and C2. Q is read through a 1 MOhm rhigh and 0.15 pF filter (0.6 pF in the low range, about 1 MHz and 0.25 MHz), a degenerated pair of 0.48 uS drives a 0.86 MOhm rppd zero resistor into a 2 pF integrating capacitor (8 pF in the low range) returned to VCM, and an output pair of 5 uS drives Z1, linear from -2.9 to +3.2 uA. The loop has 2.06 uS of proportional gain and crosses near 240 kHz against C1 - C2 of 1.38 pF (about f0/33) with its zero at 92 kHz, and under 1% of C2's current reaches Z1 at 8 MHz (DC operating points at tt, development runs). Kick holds R1's gate at VSSA and releases the loop on its orbit with Q at VCM + VREF sin(phi) and I at VCM + VREF cos(phi), phi 64 degrees in the high range and 51 degrees in the low range: the allpass's own switches short C1 and C2 for the first 60 ns of kick, then Z1 is driven from the I preset while Q follows on C1. The servo's filter, integrator and zero node are preset to VCM during kick through a VCM buffer that draws 40 uA only during kick, and the output then carries +0.024 uA. The amplitude loop's error amplifier is an NMOS pair on split 1 uA tails with 0.3 MOhm rppd between its sources, reading taps a tenth of the way from the sum to the replica with a 2.2% trim towards the replica's 1.1 times node, and drives R2b's gate through a PMOS mirror (0.39 uS from the sum). Both filter capacitors follow RANGE. The filter's preset (3.31 VCM - 0.15 VC in the high range, 0.79 VC in the low range) runs from enable until kick falls, held by a latch that kick sets and EN clears, and R2b's gate is held at VSSA through the bias wait.
+
+These failures were met on the way (run8, run2 and scratch decks, development runs, schematic with the allpass extracted):
+
+- VCM fell from 0.79 V to 0.26 V at the start of kick, since four 100 kOhm preset taps and the servo's capacitors loaded the bias block's 90 kOhm VCM source. A VCM buffer runs during kick.
+- The RC delay that splits kick into its two phases ran longer than the whole 160 ns kick at ss_cold (0.5 MOhm with 0.26 pF), so Z1 was never driven and the loop left kick with I equal to Q at a 0.7 V radius, overshooting to 760 mV. The delay's resistor is 0.28 MOhm.
+- The preset amplifiers' 0.6 MOhm feedback crept, and Q reached 1.19 V of its 1.25 V target by the end of kick. The feedback is about 150 kOhm, with the gains trimmed within 2 mV at DC.
+- A 20 uA VCM buffer settled slowly into the servo's capacitors, and switching its tail put about 40 mV on VCM. It runs at 40 uA with a 16 um pair and keeps a 1 uA tail on.
+- The third cut's typical Z offset (+0.22 uA) as the servo's preset pushed Q's mean up at every corner, and -0.095 uA pulled it down at tt and ss_cold, since that figure held the old servo's own offset. The preset sits near zero, and the proportional gain went up to 2 uS, the most that the filter and leakage rules allow with C2 at 0.62 pF.
+- At 2 MHz the presets had not settled at the end of kick (Q at 0.98 V), and the amplitude grew to 1.2 V at ss_cold, because the 8 pF integrating capacitor charged through the VCM buffer and the 4.8 pF filter preset was still moving. The integrating capacitor returns to VCM, and the filter's preset runs from enable.
+- With the preset running from enable, the loop clipped during the bias wait, since R2b's gate sat at its preset. R2b's gate is held low until kick.
+- A hold derived from "preset and not kick" pulsed as kick fell and pulled R2b's gate down by 0.75 V at release. The hold comes from the latch instead.
+- ap8 lost its 90 degree crossing with the PI servo, whose integrator started at zero in a bench that never kicks. ap8 holds the servo in its preset for its first 0.3 us.
+
+The servo was first drawn as a wrapper subcircuit beside the block for ap8, and pd then failed with "unknown subckt", since a plain deck gets only the subcircuit named by its cell. The benches instantiate the block itself now.
+
+ICFOAs and frequency plan of the fourth cut, not taken
+------------------------------------------------------
+The fourth cut also reworked the ICFOAs and the frequency plan. Both parts were built and checked on their own benches, and neither is in this revision, because the whole circuit with them lost rows that this revision meets: with the third cut's amplitude loop, run8 limit-cycled at tt (Q's mean 1.34 V from VCM) and raised no READY at ff_hot, and with the fourth cut's amplitude loop and servo as well (before its presets were set for the new sizes) run8 at tt found no oscillation in a search run and read I at 550 and 568 mV at ss_cold and ff_hot (development runs, schematic with the allpass extracted). The presets of the amplitude loop and the release angle of the kick must be set again for these sizes.
+
+The fourth cut was built against the review's cases 21 to 26 (design review, "Review of the third cut") in three parts, each checked on its own benches, then put together and run whole (development runs, schematic with the allpass extracted unless named).
+
+ICFOAs. The ICFOA+ cancels X1's capacitive current in its Z copy with two 190 fF MIM capacitors from Y to the sources of the Z cascodes, one on each half of the pair. Sized on the schematic, the cancellation left +33 fF on the extracted stage, so it was sized again on the extracted allpass, where the residual at 8 MHz is +1.3 fF (tt), -5.4 fF (ss_cold) and +6.9 fF (ff_hot) (scratch AC deck with Y1 driven and R1's current taken apart). The ICFOA- copies X2's current at half size through 1:2 crossing mirrors, which saves 40 uA (437 to 397 uA static at tt), and its Y-to-mirror capacitor went from 160 fF to 75 fF to keep the integrator's phase at 8 MHz (-91.35 degrees against -91.32). The cancellation on Y1 loads Q through C1, and W2 then peaked by 1.79 dB at ff_hot and the ICFOA-'s X loop by 1.65 dB at ss_cold near 400 MHz. The W nulling resistor went from 20 um to 34 um and the X one from 17 um to 15.5 um, and stab reads 0.50, 0.37 and 0.85 dB. These were tried and not taken: larger Miller capacitors on W2 (169 Ohm output), 1:4 mirrors in the ICFOA- (1.3 degrees more lag and a larger Z offset), half the ICFOA-'s gain stage (Y-to-X error 12.8% to 14.3%), half of W2's class-AB branch (195 to 229 Ohm, 1.09 dB at ss_cold), another cascode gate in the ICFOA- (Iz/Ix error worse), and pin buffers at 20 uA, which saved 38 uA and kept phase_ac at 0.43 degrees but made pd stop with "timestep too small" on a sequencer node at ff_hot. The Z cascode still leaves saturation at the bottom of the swing (63 to 151 mV under its saturation voltage at 0.30 V), and doubling the bottom devices with cascodes 1.5 times wider left the two saturation voltages at 0.32 V at ff_hot. The ICFOAs' delay reads 4.81 ns (tt), 5.25 ns (ss_cold) and 4.90 ns (ff_hot) from a two-point fit of 1/w0 against C1/(2 G1) at VC = 2.7 V and 3.0 V, against 4.37 and 4.84 ns for the third cut. It is set mostly by the X loops' tracking lag, and no cheap cut was found.
+
+Frequency plan. With X1's current cancelled the third cut's R1 reached only 8.7 MHz at VC = 3.0 V on the opened loop, so R1 is 2/3 um, C2 is 0.817 pF by r = 1 + (1 + Cz1/C2)^2/(1 - Cx1/C2) with the extracted Cz1 of 160 fF and a 10 fF residual, the low range's C1 units are 2.4 pF (C1 9.22 pF, C2 4.47 pF with Cz1 125 fF), R2a is 0.8/3 um, R2c 0.3/7 um, R2b 0.6/3 um, the low range's C3 is 5.5 pF, and VC_lo is 1.8 V. Four equal 2 pF low-range units put 2 MHz at VC = 2.24 V (tt), inside the pinch-off margin. R2c in the high range pointed the wrong way once Cx1 was cancelled, and no size of it held R2b's gate between its margin and 2.6 V. The opened loop ran 8% to 10% above the whole circuit at 8 MHz and 1.5% to 4.5% at 2 MHz, and the whole circuit needed about 6% more R2 than the opened loop (R2b's gate sat at 2.76 V at ss_cold at the top of the low range before R2a went from 0.75 um to 0.8 um). On the opened loop at tt the high range spans 2.16 to 13.9 MHz and the low range 0.50 to 3.93 MHz between VC = 1.8 V and 3.0 V. R2b's 0.1 V pinch-off margin at the 2 MHz point is missed at every corner (about -0.02, -0.01 and +0.06 V), which needs R2c switched into the low range instead.
+
+With both parts, the allpass's own row is met at every corner on the extracted stage (ap8 529.5, 544.7 and 514.4 mV at tt, ss_cold and ff_hot, signoff run signoff/allpass.toml on the merged netlists, development run), against 480, 511 and 448.5 mV with the third cut's ICFOA+ and sizes, and the allpass grows from 75,110 um2 to 83,362 um2.
+
 Open rows and their attempts
 ----------------------------
-Three cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), and the third cut is this revision. Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.
+Four cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), the third cut is the previous revision, and this revision takes the fourth cut's servo, kick and amplitude loop but not its ICFOAs and frequency plan (sections above). Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 27 27 28
+   :widths: 16 21 21 21 21
 
    * - rows
      - first cut
      - second cut
      - third cut
+     - fourth cut
    * - tuning range (tune_*), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz
      - OTA on 0.25 uA tails, presets per range: limit cycles at VC = 3.0 V and in the low range; the high range held at VC = 1.85 V (3.24, 2.28 and 3.88 MHz, 459 to 541 mV)
      - linear loop with banked filter and slow servo: 8 MHz held, no steady tune point
      - R2 share switched by RANGE, linear pair, presets held until kick falls: run2 settles at every corner, but starts above the balance at VC = 3.0 V and at VC = 1.85 V in the low range still grow into clipping, and the high range's VC = 1.85 V point is lost to Q running 16% above I
+     - PI servo, release on the orbit and new amplitude loop: tune stops with "timestep too small" at VC = 3.0 V in the low range at tt, and its other points at tt still clip or swing (Q 705 to 721 mV at VC = 1.85 V in the high range); the new sizes with the third cut's loop held only the low range's VC = 3.0 V point (3.92 MHz on 468 to 491 mV, tt)
    * - settle_8mhz
      - 2.60, 4.06 and 2.74 us
      - not measured apart
      - 1.23, 4.18 and 2.63 us; at ss_cold Q's mean drifts to the bottom rail
+     - 0.62, 2.14 and 2.24 us, met
    * - thd_8mhz
      - 4.33%, 3.45% and 5.97%
      - Y feedforward: Y-to-X error 2.4% to 2.9% but peaking 1.1 to 2.5 dB; with the resized loop Q clipped (28% to 32%)
      - 2.15%, 1.67% and 7.73% at the pins, 1.43%, 1.17% and 2.03% at the core
+     - 1.48%, 1.33% and 5.01% at the pins (1.54% at the core at ff_hot)
    * - amp_q_8mhz
      - 533, 552 and 551 mV
      - 458 to 500 mV with Q's mean 71 to 89 mV high
      - 561, 565 and 622 mV
+     - 557, 536 and 607 mV
    * - thd_2mhz, amp_q_2mhz
      - the low range limit-cycled (37%, 1398 mV at tt)
      - the low range limit-cycled
      - 1.58%, 1.19% and 2.23%; Q 521, 513 and 555 mV
+     - 1.12%, 0.81% and 2.22%; Q 518, 505 and 542 mV, met
    * - idd_active
      - 1.24 mA
      - 2.5 uA references, about 170 uA less by the cut's own count, lost with the cut
      - 1.239 mA (1.170 mA with the first cut's amplitude loop)
+     - the ICFOA-'s Z copy at half size saves 40 uA (not taken); 1.360 mA at tt with the new ICFOAs alone, Q at 1.34 V peak to peak
    * - agc_overshoot
      - 126%, 274% and 62%
      - 9%, 23% and 16%
      - 6.2%, none at ss_cold (Q clipped after its mean drifted) and 38%
+     - 19.0%, 31.5% and 7.0%
    * - allpass_amplitude
      - 599, 645 and 562 mV (bench with the VCM fault of "Allpass bench and VCM")
      - X1 cancellation in the ICFOA+, loop not closed at the range ends
      - 480, 511 and 448.5 mV
+     - 462 mV at tt with the new servo; 529.5, 544.7 and 514.4 mV with the ICFOA+ cancellation and the new C2 (not taken)
 
-Two causes are common to most of these rows. The allpass keeps X1's capacitive current in its Z copy, so its gain at the 90 degree point is 0.86 to 0.96 and Q runs above I, and the cancellation needs R1, C2, the kick and the drawn stage changed together. The servo is a proportional transconductor behind a low filter pole, so it either lets Q's mean drift (1.5 uS) or rings against C2 (5 uS); holding the mean within 50 mV against a 0.2 to 1 uA Z offset needs an integrating servo with a zero under its crossover.
+The PI servo and the release on the orbit hold Q's mean within 50 mV at 8 and 2 MHz, which closes settle_8mhz and amp_q_2mhz. The allpass still keeps X1's capacitive current in its Z copy in this revision, so Q runs above I at 8 MHz. The fourth cut's cancellation and sizes fix that on the allpass's own bench, but the amplitude loop's presets and the kick's release angle must be set again for them before the whole circuit keeps its met rows, and the starts at VC = 3.0 V still run away.

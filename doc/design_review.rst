@@ -159,6 +159,51 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
      - stab loads each ICFOA as the loop draws it, R2 as the third cut splits it.
      - stab icfoa_peak_db: 0.27, 0.89 and 0.96 dB, met at every corner.
 
+Review of the third cut
+-----------------------
+
+The third cut, with its allpass extracted, was reviewed by reading its netlists and its sign-off waveforms period by period, with hand analysis and small envelope models and no simulator. This revision takes the fourth cut's servo, kick and amplitude loop. Its ICFOAs and frequency plan were built and checked on their own benches but are not taken yet (design notes, "ICFOAs and frequency plan of the fourth cut, not taken"). Results are from this revision's development runs at tt, ss_cold and ff_hot, schematic with the allpass extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run, result
+   * - 21
+     - The charge mode of C1 and C2 runs away after a start that overshoots, and the proportional servo leaves Q's mean 35 to 181 mV off VCM where the loop is steady.
+     - fatal
+     - PI servo with a zero under its crossover near f0/33 and capacitors banked by RANGE, output linear to +/-3 uA, preset at kick; a start whose amplitude stays under 600 mV.
+     - Project rows q_mean_8mhz and q_mean_2mhz (at most 50 mV) and kick_amplitude_8mhz and kick_amplitude_2mhz (at most 600 mV), met at every corner (7, 17 and 6 mV; 572, 559 and 578 mV at 8 MHz). tune still runs away at VC = 3.0 V and stops with "timestep too small" in the low range at tt, so tune_q_mean and tune_kick_amplitude are open.
+   * - 22
+     - The envelope's growth rate per volt of R2b's gate at ff_hot is about half of tt's, so a loop tuned at tt settles late there.
+     - serious
+     - New error pair with split tails (0.39 uS), both filter capacitors banked, the filter's preset run from enable, R2b's gate held off in the bias wait.
+     - run8 settle_us 0.62, 2.14 and 2.24 us and run2 4.01, 4.52 and 3.50 us, met. run8 agc_overshoot_pct 19.0%, 31.5% (ss_cold, missed) and 7.0%. The initial envelope rate after kick is printed by run8 and run2 (env_rate_per_us).
+   * - 23
+     - The release with I equal to Q leaves Q's mean off VCM by the node capacitances' charge.
+     - serious
+     - R1 held off during kick and release on the orbit with Q at VCM + VREF sin(phi) and I at VCM + VREF cos(phi) (phi 64 and 51 degrees), the servo's integrator preset at kick.
+     - run8 and run2 print Q's mean in the first period after kick (q_mean_first_mv) and the radius just after kick (548, 547 and 511 mV at 8 MHz). The release angles were estimated for the third cut's capacitances and must be set again with the X1 cancellation.
+   * - 24
+     - About 1165 uA of the 1239 uA active current is static.
+     - serious
+     - The ICFOA-'s Z copy at half size through 1:2 mirrors (40 uA) was built and is not taken yet. The larger cuts (bias distribution at 2.5 uA, shared bias voltages) need new ports in several blocks.
+     - active prints each block's current (allpass 371, integrator 460, pin buffers 89 and 94, bias 101, rectifier 84 uA at tt with the third cut's loop). idd_active open.
+   * - 25
+     - The high range spans only 4.22 to 11.56 MHz at tt, since the ICFOAs' delay takes about a third off its top.
+     - serious
+     - A frequency plan with tau counted (R1 2/3 um, C2 by the ratio rule from the extracted Cz1, 2.4 pF low-range units, new R2 shares, VC_lo 1.8 V), built and not taken yet. No cheap cut of tau was found (4.81 ns at tt).
+     - On the opened loop with the fourth cut's ICFOAs the high range spans 2.16 to 13.9 MHz at tt. The tuning rows stay open.
+   * - 26
+     - The allpass's loss grows with G1, so its I/Q balance changes across a range.
+     - minor
+     - Measure I/Q on the extracted allpass at VC_lo, 8 MHz and 3.0 V.
+     - tune prints each point's I/Q balance at the pins (iq_balance_pct) and run8 gives I and Q at 8 MHz (I 520, Q 557 mV at tt). With the third cut's loop I ran 26% under Q at VC = 1.85 V and 12% over it at 3.0 V in the high range (tune, tt, on unsteady points).
+
 Runs outside CI
 ---------------
 

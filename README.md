@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision is the third transistor cut with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The circuit runs within 2% of 8 MHz and 2 MHz at every corner, with READY at every corner at 8 MHz, settling within its rows at 2 MHz and at 8 MHz except at ss_cold, and the model's frequency lies within 3% of the transistors' at every corner. The amplitude loop still does not hold at the top of each range or at the low end of the low range, Q runs 4% to 16% above I, and THD at ff_hot, AGC overshoot and active current miss their rows. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the three cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
+This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. A PI servo now holds Q's mean within 27 mV of VCM, and kick releases the loop on its orbit with R1 held off, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner, runs within 2% of both, and raises READY at every corner. The model's frequency lies within 3% of the transistors' at every corner. The starts at VC = 3.0 V still run away, so the tuning rows and the active current stay open, Q runs above I at 8 MHz since X1's capacitive current is not cancelled yet, and THD at ff_hot and the AGC overshoot at ss_cold miss their rows. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
 
 ## Block diagram
 
@@ -49,52 +49,56 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 3.12 us | 4.64 us | 4.36 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz | at most 3 us | 1.23 us | 4.18 us | 2.63 us | run8 | schematic, allpass extracted | missed at ss_cold |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 504 / 561 mV | 544 / 565 mV | 534 / 622 mV | run8 | schematic, allpass extracted | I met, Q missed |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.29 deg | 0.61 deg | 0.09 deg | run8 | schematic, allpass extracted | met |
-| THD at the pins (core), 8 MHz | at most 2% | 2.15% (1.43%) | 1.67% (1.17%) | 7.73% (2.03%) | run8 | schematic, allpass extracted | missed at tt and ff_hot |
-| AGC overshoot, 5% VREF step | at most 25% | 6.2% | none | 38% | run8 | schematic, allpass extracted | missed |
-| frequency after the Vc search | 7.84 to 8.16 MHz | 8.11 MHz | 8.13 MHz | 7.98 MHz | run8 | schematic, allpass extracted | met |
-| settling, 2 MHz | at most 10 us | 4.97 us | 5.48 us | 6.56 us | run2 | schematic, allpass extracted | met |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 500 / 521 mV | 492 / 513 mV | 522 / 555 mV | run2 | schematic, allpass extracted | Q missed at ff_hot |
-| THD at the pins, 2 MHz | at most 2% | 1.58% | 1.19% | 2.23% | run2 | schematic, allpass extracted | missed at ff_hot |
-| frequency after the Vc search | 1.96 to 2.04 MHz | 2.013 MHz | 2.008 MHz | 1.983 MHz | run2 | schematic, allpass extracted | met |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | none | none | tune | schematic, allpass extracted | missed: Q reaches 619 to 641 mV |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: no steady amplitude |
+| EN to READY, 8 MHz | at most 5 us | 2.64 us | 3.96 us | 3.60 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 0.62 us | 2.14 us | 2.24 us | run8 | schematic, allpass extracted | met |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 520 / 557 mV | 525 / 536 mV | 540 / 607 mV | run8 | schematic, allpass extracted | I met, Q missed at tt and ff_hot |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.42 deg | 0.49 deg | 0.13 deg | run8 | schematic, allpass extracted | met |
+| THD at the pins (core), 8 MHz | at most 2% | 1.48% (1.42%) | 1.33% (1.33%) | 5.01% (1.54%) | run8 | schematic, allpass extracted | missed at ff_hot |
+| AGC overshoot, 5% VREF step | at most 25% | 19.0% | 31.5% | 7.0% | run8 | schematic, allpass extracted | missed at ss_cold |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 8.00 MHz | 7.94 MHz | 8.03 MHz | run8 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 573 mV | 566 mV | 578 mV | run8 | schematic, allpass extracted | met |
+| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 7 mV | 17 mV | 7 mV | run8 | schematic, allpass extracted | met |
+| settling, 2 MHz | at most 10 us | 4.01 us | 4.52 us | 3.50 us | run2 | schematic, allpass extracted | met |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 517 / 518 mV | 506 / 505 mV | 538 / 542 mV | run2 | schematic, allpass extracted | met |
+| THD at the pins, 2 MHz | at most 2% | 1.12% | 0.81% | 2.22% | run2 | schematic, allpass extracted | missed at ff_hot |
+| frequency after the Vc search | 1.96 to 2.04 MHz | 1.995 MHz | 1.992 MHz | 2.000 MHz | run2 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 516 mV | 505 mV | 533 mV | run2 | schematic, allpass extracted | met |
+| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 2 mV | 27 mV | 15 mV | run2 | schematic, allpass extracted | met |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt (below) |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | | | tune | schematic, allpass extracted | missed: "timestep too small" at tt |
 | I/Q phase sigma, open loop | at most 1 deg | 0.39 deg (30 samples) | | | phase_ac | schematic | met |
 | rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) | | | rect | schematic | met |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.239 mA | | | active | schematic, allpass extracted | missed |
-| powered down, CLK running or stopped | at most 2 uA | | | 1.74 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.299 mA | | | active | schematic, allpass extracted | missed |
+| powered down, CLK running or stopped | at most 2 uA | | | 1.66 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
 | ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
 | sequencer reset, unknown outputs | 0 | 0 | | | seq | RTL | met |
 | sequencer bench around the model, failures | 0 | 0 | | | seq | RTL and model | met |
-| model frequency against the transistors, 8 and 2 MHz | at most 3% | 1.88% | 0.93% | 2.96% | model | model against schematic, allpass extracted | met |
+| model frequency against the transistors, 8 and 2 MHz | at most 3% | 1.65% | 0.50% | 2.83% | model | model against schematic, allpass extracted | met |
 | route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.53 ns, 0.124 ns | | | flow | routed standard cells, 5% derate | met |
 | phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz | | | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
 | frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.51 %/V | 0.45 %/V | 0.99 %/V | push | schematic, allpass extracted | met |
 | allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 480 mV | 511 mV | 448.5 mV | ap8 | extracted | missed at ff_hot |
 
-The main transient of run8 took 287, 263 and 279 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot), and run2's 302, 319 and 295 s, so run2 runs slightly over the 5-minute aim for one whole-circuit transient. A clean-clone `bash .ci/run` of this revision, before the pending list named the replica-clamp fault, took 2586 s (43 minutes) on 8 cores, over the 30-minute aim, and failed only because that fault's pd run stopped with "timestep too small" (see the pending list). The model bench took 388, 398 and 330 s a corner (model's wall_s, development runs with other benches sharing the machine). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, where the oscillation runs at 7.29 to 7.45 MHz, and its window still sees the amplitude settling, so its ss_cold figure is good to about 1.5 %/V.
+The whole-circuit transient decks and the model's block runs use ngspice's KLU solver, and the main transient of run8 took 284, 382 and 293 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 305, 309 and 295 s, in development runs with up to 15 other simulations sharing the 8 cores, so the ss_cold run8 figure is over the 5-minute aim for one whole-circuit transient on that loaded machine. The model bench took 804, 883 and 782 s a corner on the same loaded machine (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. The clean-clone CI time is given under "Set-up and use".
 
 ## Supply current by block
 
-The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). The oscillation runs at 1.14 V peak to peak on OUTQ there, above its 1.0 V target, because the amplitude loop does not hold at VC = 3.0 V. The sequencer is co-simulated RTL in this bench and draws no VDDD current.
+The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). The start at VC = 3.0 V still runs away, so OUTQ swings 2.24 V peak to peak there instead of 1.0 V, and the class-AB stages draw more than they would at 500 mV. The sequencer is co-simulated RTL in this bench and draws no VDDD current.
 
 | block | measured, uA | budget, uA |
 |---|---|---|
-| allpass (ICFOA+ with its W buffer) | 371.2 | 250 |
-| integrator (ICFOA- with its W buffer) | 460.1 | 300 |
-| pin buffers, OUTI and OUTQ | 89.2 and 94.1 | 160 |
-| rectifier and replica | 83.5 | 60 |
-| agc, agood and servo | 12.9, 21.3 and 5.9 | 30 |
+| allpass (ICFOA+ with its W buffer) | 377.1 | 250 |
+| integrator (ICFOA- with its W buffer) | 492.5 | 300 |
+| pin buffers, OUTI and OUTQ | 95.0 and 100.4 | 160 |
+| rectifier and replica | 81.0 | 60 |
+| agc, agood and servo | 13.8, 21.7 and 16.9 | 30 |
 | bias and VCM | 100.9 | 30 |
-| level shifters | 0.01 | |
+| level shifters | under 0.02 | |
 | sequencer (VDDD) | not simulated as cells here | 20 |
-| total (limit 1000) | 1239 | 850 |
+| total (limit 1000) | 1299 | 850 |
 
 ## Drawn allpass
 
