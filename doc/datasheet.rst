@@ -101,7 +101,7 @@ Results
 
 Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`), with the netlists, seeds and benches that `bash .ci/run` uses. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window.
 
-The tune rows' figures below are from the previous revision's loop. With this revision's servo and amplitude loop, tune stopped with "timestep too small" at VC = 3.0 V in the low range at tt, so it printed no point there, and its other points at tt still clipped or swung (development run); it was not run at ss_cold and ff_hot before the sign-off.
+The tune rows' figures below are from the previous revision's loop. In the clean-clone sign-off of this revision tune gave a steady point only at VC = 3.0 V in the low range at ss_cold (2.83 MHz), READY at the low end of the low range in 13.4 us (tt) and 12.6 us (ff_hot), and unsteady points elsewhere (the pending list gives each span), since the starts at VC = 3.0 V still run away.
 
 .. list-table::
    :header-rows: 1
@@ -382,16 +382,16 @@ The tune rows' figures below are from the previous revision's loop. With this re
      - Leeson estimate from .noise, schematic, allpass extracted
    * - frequency pushing, VDDA 3.0 to 3.6 V, stretch (pushing)
      - at most 1 %/V
-     - 0.51 %/V
-     - 0.45 %/V
-     - 0.99 %/V
+     - 0.83 %/V
+     - 1.53 %/V, missed
+     - 1.01 %/V, missed
      - push
      - schematic, allpass extracted
    * - allpass I, Q driven at 500 mV and 8 MHz (allpass_amplitude)
      - 450 to 550 mV
-     - 480 mV
-     - 511 mV
-     - 448.5 mV, missed
+     - 455 mV
+     - 479 mV
+     - 436 mV, missed
      - ap8
      - extracted
    * - latch-up tie distance, own script (latchup_ties)
@@ -576,7 +576,7 @@ Each block's shortest bench, run8 and tune ran once at the crossings outside CI 
 Open rows
 ---------
 
-The rows below are not met. Each stands in the pending list with its best figure, and the design notes record the four cuts tried against each ("Open rows and their attempts").
+The rows below are not met. Each stands in the pending list with its figure from the clean-clone sign-off of this revision, and the design notes record the four cuts tried against each ("Open rows and their attempts").
 
 .. list-table::
    :header-rows: 1
@@ -594,10 +594,12 @@ The rows below are not met. Each stands in the pending list with its best figure
    * - idd_active
      - 1.299 mA against 1.0 mA, with the start at VC = 3.0 V running away
    * - allpass_amplitude
-     - the extracted allpass's I misses at the corners where X1's current is largest
+     - 436 mV at ff_hot on the extracted allpass (455 mV tt, 479 mV ss_cold), with X1's current uncancelled
 
 Plots
 -----
+
+The plots below were made from the previous revision's runs, with the third cut's servo and amplitude loop, and were not made again for this revision (`make plots` remakes them).
 
 .. figure:: plots/frequency_vc.png
 

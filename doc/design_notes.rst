@@ -228,7 +228,7 @@ Four cuts have been built against the rows below. The first cut is this design's
      - OTA on 0.25 uA tails, presets per range: limit cycles at VC = 3.0 V and in the low range; the high range held at VC = 1.85 V (3.24, 2.28 and 3.88 MHz, 459 to 541 mV)
      - linear loop with banked filter and slow servo: 8 MHz held, no steady tune point
      - R2 share switched by RANGE, linear pair, presets held until kick falls: run2 settles at every corner, but starts above the balance at VC = 3.0 V and at VC = 1.85 V in the low range still grow into clipping, and the high range's VC = 1.85 V point is lost to Q running 16% above I
-     - PI servo, release on the orbit and new amplitude loop: tune stops with "timestep too small" at VC = 3.0 V in the low range at tt, and its other points at tt still clip or swing (Q 705 to 721 mV at VC = 1.85 V in the high range); the new sizes with the third cut's loop held only the low range's VC = 3.0 V point (3.92 MHz on 468 to 491 mV, tt)
+     - PI servo, release on the orbit and new amplitude loop: the low range's VC = 3.0 V point held at ss_cold (2.83 MHz) and READY came at the low end of the low range in 13.4 and 12.6 us (tt, ff_hot), but the starts at VC = 3.0 V in the high range still run away and Q reaches 707 to 740 mV at VC = 1.85 V (clean-clone sign-off; a development run at tt had stopped with "timestep too small" in the low range); the new sizes with the third cut's loop held only the low range's VC = 3.0 V point (3.92 MHz on 468 to 491 mV, tt)
    * - settle_8mhz
      - 2.60, 4.06 and 2.74 us
      - not measured apart

@@ -162,7 +162,7 @@ The first transistor cut was reviewed by reading its netlists and its sign-off w
 Review of the third cut
 -----------------------
 
-The third cut, with its allpass extracted, was reviewed by reading its netlists and its sign-off waveforms period by period, with hand analysis and small envelope models and no simulator. This revision takes the fourth cut's servo, kick and amplitude loop. Its ICFOAs and frequency plan were built and checked on their own benches but are not taken yet (design notes, "ICFOAs and frequency plan of the fourth cut, not taken"). Results are from this revision's development runs at tt, ss_cold and ff_hot, schematic with the allpass extracted.
+The third cut, with its allpass extracted, was reviewed by reading its netlists and its sign-off waveforms period by period, with hand analysis and small envelope models and no simulator. This revision takes the fourth cut's servo, kick and amplitude loop. Its ICFOAs and frequency plan were built and checked on their own benches but are not taken yet (design notes, "ICFOAs and frequency plan of the fourth cut, not taken"). Results are from this revision's development runs and its clean-clone sign-off at tt, ss_cold and ff_hot, schematic with the allpass extracted.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ The third cut, with its allpass extracted, was reviewed by reading its netlists 
      - The charge mode of C1 and C2 runs away after a start that overshoots, and the proportional servo leaves Q's mean 35 to 181 mV off VCM where the loop is steady.
      - fatal
      - PI servo with a zero under its crossover near f0/33 and capacitors banked by RANGE, output linear to +/-3 uA, preset at kick; a start whose amplitude stays under 600 mV.
-     - Project rows q_mean_8mhz and q_mean_2mhz (at most 50 mV) and kick_amplitude_8mhz and kick_amplitude_2mhz (at most 600 mV), met at every corner (7, 17 and 6 mV; 572, 559 and 578 mV at 8 MHz). tune still runs away at VC = 3.0 V and stops with "timestep too small" in the low range at tt, so tune_q_mean and tune_kick_amplitude are open.
+     - Project rows q_mean_8mhz and q_mean_2mhz (at most 50 mV) and kick_amplitude_8mhz and kick_amplitude_2mhz (at most 600 mV), met at every corner (7, 17 and 6 mV; 572, 559 and 578 mV at 8 MHz). tune still runs away at VC = 3.0 V in the high range (1628 mV after kick and Q's mean 1818 mV from VCM at ff_hot, clean-clone sign-off), so tune_q_mean and tune_kick_amplitude are open.
    * - 22
      - The envelope's growth rate per volt of R2b's gate at ff_hot is about half of tt's, so a loop tuned at tt settles late there.
      - serious

@@ -64,10 +64,10 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | frequency after the Vc search | 1.96 to 2.04 MHz | 1.995 MHz | 1.992 MHz | 2.000 MHz | run2 | schematic, allpass extracted | met |
 | largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 516 mV | 505 mV | 533 mV | run2 | schematic, allpass extracted | met |
 | Q's mean from VCM, 2 MHz (project) | at most 50 mV | 2 mV | 27 mV | 15 mV | run2 | schematic, allpass extracted | met |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt (below) |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | | | tune | schematic, allpass extracted | missed: tune stops at tt |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | | | tune | schematic, allpass extracted | missed: "timestep too small" at tt |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | none | none | tune | schematic, allpass extracted | missed: Q reaches 707 to 740 mV |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | none | none | tune | schematic, allpass extracted | missed: the start runs away |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: 520 to 651 mV at tt |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | 2.83 MHz | none | tune | schematic, allpass extracted | met at ss_cold only |
 | I/Q phase sigma, open loop | at most 1 deg | 0.39 deg (30 samples) | | | phase_ac | schematic | met |
 | rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) | | | rect | schematic | met |
 | active current, VC = 3.0 V | at most 1.0 mA | 1.299 mA | | | active | schematic, allpass extracted | missed |
@@ -79,8 +79,8 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | model frequency against the transistors, 8 and 2 MHz | at most 3% | 1.65% | 0.50% | 2.83% | model | model against schematic, allpass extracted | met |
 | route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.53 ns, 0.124 ns | | | flow | routed standard cells, 5% derate | met |
 | phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz | | | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
-| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.51 %/V | 0.45 %/V | 0.99 %/V | push | schematic, allpass extracted | met |
-| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 480 mV | 511 mV | 448.5 mV | ap8 | extracted | missed at ff_hot |
+| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.83 %/V | 1.53 %/V | 1.01 %/V | push | schematic, allpass extracted | missed at ss_cold and ff_hot |
+| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 455 mV | 479 mV | 436 mV | ap8 | extracted | missed at ff_hot |
 
 The whole-circuit transient decks and the model's block runs use ngspice's KLU solver, and the main transient of run8 took 284, 382 and 293 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 305, 309 and 295 s, in development runs with up to 15 other simulations sharing the 8 cores, so the ss_cold run8 figure is over the 5-minute aim for one whole-circuit transient on that loaded machine. The model bench took 804, 883 and 782 s a corner on the same loaded machine (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. The clean-clone CI time is given under "Set-up and use".
 
@@ -106,7 +106,7 @@ The active bench puts every block of the top netlist on its own VDDA branch and 
 |---|---|---|
 | DRC errors (kit's KLayout deck) | 0 | signoff run signoff/allpass.toml |
 | LVS | match | signoff run signoff/allpass.toml |
-| area | 75,110 um2 | signoff run signoff/allpass.toml |
+| area | 74,501 um2 | signoff run signoff/allpass.toml |
 | LU.b and wide-metal spacing, own scripts | 0 and 0 | rules bench |
 | wiring capacitance of X1, Z1, Y1, Q, I | 25, 55, 67, 159 and 34 fF | signoff extract, development run |
 
@@ -142,7 +142,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 | `make model-records` | the model's frequency against VC in both ranges and its start-up envelope at tt, ss_cold and ff_hot, outside CI |
 | `make plots` | the datasheet's plots in doc/plots/ from a run8 at tt, the model records and the drawn allpass |
 
-`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`.
+`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. A clean-clone `bash .ci/run` of this revision's circuits and benches (commit 7cd9928, empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 1831 s, 31 s over the 30-minute aim, with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. The model bench took 498, 562 and 490 s a corner in that run (wall_s). Later commits change only the documents and the pending list's reasons.
 
 ## Repository
 
