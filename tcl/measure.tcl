@@ -183,14 +183,9 @@ proc measure::amplitude {times values args} {
     expr {([tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]) / 2.0}
 }
 
-# spectrum
-
-proc measure::fourier {times values f0 harmonics args} {
-    variable pi
-    set opt [options $args {from "" to ""}]
-    span $times $values [dict get $opt from] [dict get $opt to]
-    set from [dict get $opt from]
-    set to [dict get $opt to]
+# a window clipped to the record and the whole periods of f0 in it, as {from to periods}
+proc measure::whole_periods {times values f0 from to} {
+    span $times $values $from $to
     if {$from eq "" || $from < [lindex $times 0]} {
         set from [lindex $times 0]
     }
@@ -199,11 +194,20 @@ proc measure::fourier {times values f0 harmonics args} {
     }
 
     # the tiny excess keeps a window of exactly n periods from rounding down to n - 1
-    set period [expr {1.0 / $f0}]
-    set periods [expr {int(($to - $from) / $period * (1.0 + 1e-9))}]
+    set periods [expr {int(($to - $from) * $f0 * (1.0 + 1e-9))}]
     if {$periods < 1} {
-        error "no whole period of $f0 Hz in the window"
+        error "no whole period of $f0 Hz from $from to $to"
     }
+    list $from $to $periods
+}
+
+# spectrum
+
+proc measure::fourier {times values f0 harmonics args} {
+    variable pi
+    set opt [options $args {from "" to ""}]
+    lassign [whole_periods $times $values $f0 [dict get $opt from] [dict get $opt to]] from to periods
+    set period [expr {1.0 / $f0}]
     set per_period [expr {max(64, 4 * ($harmonics + 1))}]
     set step [expr {$period / $per_period}]
     set start [expr {$to - $periods * $period}]
@@ -347,20 +351,8 @@ proc measure::settling {times values f0 enable args} {
 # mean of each whole period from -from on, as {middle mean} pairs
 proc measure::period_means {times values f0 args} {
     set opt [options $args {from "" to ""}]
-    set from [dict get $opt from]
-    set to [dict get $opt to]
-    span $times $values $from $to
-    if {$from eq "" || $from < [lindex $times 0]} {
-        set from [lindex $times 0]
-    }
-    if {$to eq "" || $to > [lindex $times end]} {
-        set to [lindex $times end]
-    }
+    lassign [whole_periods $times $values $f0 [dict get $opt from] [dict get $opt to]] from to periods
     set period [expr {1.0 / $f0}]
-    set periods [expr {int(($to - $from) / $period * (1.0 + 1e-9))}]
-    if {$periods < 1} {
-        error "no whole period of $f0 Hz from $from to $to"
-    }
     set result {}
     for {set k 0} {$k < $periods} {incr k} {
         set begin [expr {$from + $k * $period}]
