@@ -142,7 +142,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 | `make model-records` | the model's frequency against VC in both ranges and its start-up envelope at tt, ss_cold and ff_hot, outside CI |
 | `make plots` | the datasheet's plots in doc/plots/ from a run8 at tt, the model records and the drawn allpass |
 
-`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. A clean-clone `bash .ci/run` of this revision's circuits and benches (commit 7cd9928, empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 1831 s, 31 s over the 30-minute aim, with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. The model bench took 498, 562 and 490 s a corner in that run (wall_s). Later commits change only the documents and the pending list's reasons.
+`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. Clean-clone runs of `bash .ci/run` (empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 1831 s (commit 7cd9928) and 1841 s (commit a6494d2, which only moves a shared window helper in tcl/measure.tcl), about 30 s over the 30-minute aim, each with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. The model bench took 498, 562 and 490 s a corner in the first of them (wall_s).
 
 ## Repository
 
