@@ -44,7 +44,7 @@ Ports
      - sequencer supply, 1.2 V (1.08 V to 1.32 V)
    * - VC
      - input
-     - tuning voltage, 0 V to 3.0 V, driven through up to 10 kOhm
+     - tuning voltage, 0 V to 3.0 V, driven through up to 10 kOhm, set for the wanted frequency at the operating temperature and supply
    * - VREF
      - input
      - amplitude reference, 0.5 V, driven through up to 2 kOhm
@@ -85,7 +85,7 @@ Operating conditions
    * - temperature
      - 0 C to 100 C
    * - VC
-     - 0 V to 3.0 V, usable from the range's low end to 3.0 V
+     - 0 V to 3.0 V, usable from the range's low end to 3.0 V, set for the wanted frequency at the operating temperature and supply
    * - load on OUTI and OUTQ
      - 2 pF each
    * - CLK
@@ -94,7 +94,7 @@ Operating conditions
 Operation
 ---------
 
-EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 8 cycles for the bias, and holds kick for 4 cycles. The amplitude filter is preset from EN on, and R2b's gate is held off until kick. Kick holds R1's gate low, shorts C1 and C2 for its first 60 ns, then drives Z1 to VCM + VREF cos(phi) while Q is held at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. The servo's integrator is preset at the same time. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down.
+EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 8 cycles for the bias, and holds kick for 4 cycles. The amplitude filter is preset from EN on, and R2b's gate is held off until kick. Kick holds R1's gate low, shorts C1 and C2 for its first 60 ns, then drives Z1 to VCM + VREF cos(phi) while Q is held at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. The servo's integrator is preset at the same time. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down. EN or RST_N must be low while VDDA and VDDD come up.
 
 Results
 -------

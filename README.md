@@ -33,7 +33,7 @@ This revision takes the fourth cut's servo, kick and amplitude loop into the thi
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 3.0 V to 3.6 V |
 | VDDD | supply | sequencer supply, 1.2 V |
-| VC | input | tuning voltage, 0 V to 3.0 V |
+| VC | input | tuning voltage, 0 V to 3.0 V, set for the wanted frequency at the operating temperature and supply |
 | VREF | input | amplitude reference, 0.5 V |
 | EN | input | enable, VDDD level |
 | RST_N | input | sequencer reset, active low |
