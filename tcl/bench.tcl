@@ -328,20 +328,66 @@ proc bench::stimulus {enable {step ""}} {
     return "ven ens 0 pwl(0 0 $enable 0 [expr {$enable + 1e-9}] {vddd})\nvvref vrefs 0 $level"
 }
 
-# enable, settle, then a 5% step of vref
+# en rising and falling at each edge in turn, starting low, with vref at 0.5 V
+
+proc bench::enable_wave {edges} {
+    set points "0 0"
+    set high 0
+    foreach edge $edges {
+        if {$high} {
+            lassign {"{vddd}" 0} from to
+        } else {
+            lassign {0 "{vddd}"} from to
+        }
+        append points " $edge $from [expr {$edge + 1e-9}] $to"
+        set high [expr {!$high}]
+    }
+    return "ven ens 0 pwl($points)\nvvref vrefs 0 0.5"
+}
+
+# ready and settling from the last enable of a deck of bursts, measured as the main run's
+# start is
+
+proc bench::burst_figures {name label enable stop window} {
+    variable dir
+    set wave [slice [measure::read_wave [file join $dir $name.txt]] $enable $stop]
+    set t [measure::column $wave time]
+    set ready [logic_rise $wave v(ready) $enable]
+    if {$ready eq ""} {
+        puts stderr "$name: READY did not rise after the enable at [expr {$enable * 1e6}] us"
+    } else {
+        figure ready_${label}_us [expr {$ready * 1e6}]
+    }
+    set outi [measure::column $wave v(outi)]
+    set outq [measure::column $wave v(outq)]
+    try_figure settle_${label}_us {
+        set frequency [measure::frequency $t $outq -from [expr {$stop - $window}] -to $stop]
+        expr {max([measure::settling $t $outi $frequency $enable], [measure::settling $t $outq $frequency $enable]) * 1e6}
+    }
+}
+
+# enable, settle, then a 5% step of vref; the decks of bursts named in the timing run beside the
+# main one at the same vc, each an enable list and a stop time
 
 proc bench::run_from_enable {name title target range timing search} {
+    variable dir
+    set bursts {}
     dict with timing {}
     set vc [tune_vc $name $target $range $search]
     figure vc_v $vc
 
-    set wave [whole $name $title $vc $range $stop [stimulus $enable $step] $tstep]
-    variable tran_seconds
-    if {$tran_seconds eq ""} {
+    set decks [list [whole_deck $name $title $vc $range $stop [stimulus $enable $step] $tstep]]
+    foreach {label edges burst_stop} $bursts {
+        lappend decks [whole_deck ${name}_$label "$name: enable at [join $edges {, }] s, vc = $vc V" \
+            $vc $range $burst_stop [enable_wave $edges] $tstep]
+    }
+    set log [lindex [ngspice {*}$decks] 0]
+    if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> tran_seconds]} {
         puts stderr "ngspice gave no transient analysis time for $name"
     } else {
         figure tran_s $tran_seconds
     }
+    set wave [measure::read_wave [file join $dir $name.txt]]
     set ready [logic_rise $wave v(ready) $enable]
     if {$ready eq "" || $ready >= $step - $enable} {
         puts stderr "READY did not rise within [expr {($step - $enable) * 1e6}] us of enable"
@@ -426,6 +472,10 @@ proc bench::run_from_enable {name title target range timing search} {
     figure r2b_ripple_mv [expr {([tcl::mathfunc::max {*}$window_gate] - [tcl::mathfunc::min {*}$window_gate]) * 1e3}]
 
     try_figure agc_overshoot_pct {overshoot $wave $frequency $step $stop $window}
+
+    foreach {label edges burst_stop} $bursts {
+        burst_figures ${name}_$label $label [lindex $edges end] $burst_stop $window
+    }
 }
 
 # largest per-period amplitude of any of the signals from a time on
