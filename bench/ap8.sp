@@ -8,7 +8,7 @@ xdut q i z1 vc vcm ib1 vdda 0 0 vdda kick vdda 0 allpass
 
 * i's loads: the loop's integrator with its output held at vcm on its own source, a pin
 * buffer into 2 pF, the rectifier's gate
-xint i q2 vc vg vcm ib2 vdda 0 0 0 vdda vcm vdda 0 integrator
+xint i q2 vc vg vcm ib2 vdda 0 0 0 vdda 0 vcm vdda 0 integrator
 vz2 xint.z2 0 0.8
 cq2 q2 0 0.2p
 xbuf i outi ib3 vdda 0 vdda 0 pinbuf
@@ -16,14 +16,16 @@ cpin outi 0 2p
 crect i 0 20f
 
 * the servo holds z1, and so the mean of i, at vcm as it holds q's in the loop
-xservo i vcm vcm z1 ib8 vdda srun 0 vdda 0 servo
+xservo i vcm vcm z1 ib8 vdda srun acq 0 vdda 0 servo
 
 * q from the integrator's output impedance; kick releases c1 and c2 at zero volts, as in the loop
 vq qs 0 sin(0.8 0.5 8e6 0.6u 0 0)
 rq qs q 100
-vkick kick 0 pwl(0 0 0.05u {vdd} 0.6u {vdd} 0.601u 0)
-* the servo holds its preset for the first 0.3 us, as kick does in the loop
-vsrun srun 0 pwl(0 0 0.3u 0 0.301u {vdd})
+vkick kick 0 pwl(0 0 0.05u {vdd} 0.25u {vdd} 0.251u 0)
+* with q still at vcm the servo's offset hold then takes up z1's dc current, as in the bias wait,
+* and the servo runs from 0.45 us; i's mean has settled within about 10 mV of vcm by 5.6 us
+vacq acq 0 pwl(0 0 0.25u 0 0.251u {vdd} 0.45u {vdd} 0.451u 0)
+vsrun srun 0 pwl(0 0 0.45u 0 0.451u {vdd})
 
 vdda vdda 0 pwl(0 0 0.05u {vdd})
 vvcm vcms 0 0.8
@@ -63,8 +65,8 @@ repeat 8
   end
   alterparam vcset = $vc_now
   reset
-  tran 0.5n 2.6u uic
-  meas tran ti when v(i)=0.8 rise=1 td=1.6u
+  tran 0.5n 6.6u uic
+  meas tran ti when v(i)=0.8 rise=1 td=5.6u
   let after = ti
   meas tran tq when v(q)=0.8 rise=1 td=$&after
   let lead = 360 * 8e6 * (tq - ti)
@@ -109,9 +111,9 @@ if $vc_found = 0
   quit 1
 end
 
-meas tran i_pp pp v(i) from=1.6u to=2.6u
-meas tran q_pp pp v(q) from=1.6u to=2.6u
-meas tran i_mean avg v(i) from=1.6u to=2.6u
+meas tran i_pp pp v(i) from=5.6u to=6.6u
+meas tran q_pp pp v(q) from=5.6u to=6.6u
+meas tran i_mean avg v(i) from=5.6u to=6.6u
 let amp_i = 1e3 * i_pp / 2
 let amp_q = 1e3 * q_pp / 2
 let mean_i = 1e3 * i_mean

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # vc at the typical corner's 8 MHz setting, as run8's search finds it on the nominal circuit
-set vc 2.365
+set vc 2.352
 set frequency 8e6
 set timing {enable 0.2e-6 stop 6.2e-6 window 1.2e-6 tstep 1n}
 

@@ -83,7 +83,7 @@ proc model::ac_deck {range} {
     }
     set body "
 xap q i z1 vc vcm ib1 vdda 0 $rng $rngb 0 vdda 0 allpass
-xint i q2 vc vc vcm ib2 vdda 0 $rng 0 vdda vcm vdda 0 integrator
+xint i q2 vc vc vcm ib2 vdda 0 $rng 0 vdda 0 vcm vdda 0 integrator
 vz2 xint.z2 0 dc 0.8 ac 0
 xload q2 iload z1load vc vcm ib3 vdda 0 $rng $rngb 0 vdda 0 allpass
 lz1 z1 vcm 1k
@@ -151,7 +151,7 @@ proc model::loop_deck {name vc range frequency} {
     set stop [expr {$ramp + $settle + $periods / $frequency}]
     set body "
 xap q i z1 vc vcm ib1 vdda 0 $rng $rngb 0 vdda 0 allpass
-xint i q2 vc vc vcm ib2 vdda 0 $rng 0 vdda vcm vdda 0 integrator
+xint i q2 vc vc vcm ib2 vdda 0 $rng 0 vdda 0 vcm vdda 0 integrator
 vz2 xint.z2 z2 0
 ez2 z2 0 vcm 0 1
 
@@ -160,8 +160,9 @@ xbias vdda 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda 0 bias
 xbufi i outi ib3 vdda 0 vdda 0 pinbuf
 xrect i q vcm vref ib5 vdda 0 vsum vrep vhi vlo vdda 0 rectifier
 xgood vsum vhi vlo q vcm ib7 vdda 0 vdda 0 agood qsign agood
-xservo q vcm vcm z1 ib8 vdda srun $rng vdda 0 servo
+xservo q vcm vcm z1 ib8 vdda srun sacq $rng vdda 0 servo
 vsrun srun 0 pwl(0 0 0.3u 0 0.301u {vdd})
+vsacq sacq 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 xl4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
 xl6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 cli outi 0 2p
@@ -241,7 +242,8 @@ proc model::amplitude_deck {range amplitude} {
     set name model_amplitude_${range}_[expr {round($amplitude * 100)}]
     set body "
 xrect i q vcm vref ib5 vdda 0 vsum vrep vhi vlo vdda 0 rectifier
-xagc vsum vrep vhi vc vcm vref kick kickb $rng $rngb ib6 vdda 0 vdda 0 vg vpre servoen vcmb z1 kap g1 agc
+xagc vsum vrep vlo vc vcm vref kick kickb $rng $rngb ib6 vdda 0 vdda 0 vg vpre servoen vcmb z1 kap g1
++ hold holdb acq rngap rngbap agc
 cz1 z1 0 0.2p
 cg1 g1 0 20f
 cvg vg 0 30f

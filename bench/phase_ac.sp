@@ -1,6 +1,6 @@
 phase_ac: open-loop phase from i to q through the integrator and both pin buffers at 8 MHz
 .include $ROOT/ip/integrator.spice
-xin i q vc vg vcm ib2 vdda 0 0 0 vdda vcm vdda 0 integrator
+xin i q vc vg vcm ib2 vdda 0 0 0 vdda 0 vcm vdda 0 integrator
 xbi i outi ib3 vdda 0 vdda 0 pinbuf
 xbq q outq ib4 vdda 0 vdda 0 pinbuf
 ei i iac q vcm -1

@@ -6,7 +6,7 @@ module seq_tb;
 
     localparam realtime CLK_HALF = 20.0;
     localparam real VCM = 0.8;
-    localparam int BIAS_CYCLES = 8;
+    localparam int BIAS_CYCLES = 16;
     localparam int KICK_CYCLES = 4;
     localparam int HOLD_CYCLES = 32;
     localparam int TIMEOUT_CYCLES = 512;

@@ -21,7 +21,14 @@ set decks {}
 foreach {figure range vc timing} $points {
     lappend decks [bench::fixed_vc_deck $figure $vc $range $timing]
 }
-bench::ngspice {*}$decks
+# a point whose run stops gives none of its figures, nor any figure taken over every point
+set stopped {}
+foreach {figure range vc timing} $points {status text} [bench::ngspice_each {*}$decks] {
+    if {$status ne "ok"} {
+        puts stderr "no $figure: $text"
+        lappend stopped $figure
+    }
+}
 
 set amplitudes {}
 set overshoots {}
@@ -29,6 +36,9 @@ set after_kick {}
 set excursions {}
 foreach {figure range vc timing} $points {
     set point_name [string map {_mhz ""} $figure]
+    if {$figure in $stopped} {
+        continue
+    }
     if {[catch {bench::fixed_vc_result $figure $timing} point]} {
         puts stderr "no $figure: $point"
         continue

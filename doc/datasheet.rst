@@ -94,14 +94,14 @@ Operating conditions
 Operation
 ---------
 
-EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 8 cycles for the bias, and holds kick for 4 cycles. The amplitude filter is preset from EN on, and R2b's gate is held off until kick. Kick holds R1's gate low, shorts C1 and C2 for its first 60 ns, then drives Z1 to VCM + VREF cos(phi) while Q is held at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. The servo's integrator is preset at the same time. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down. EN or RST_N must be low while VDDA and VDDD come up.
+EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 16 cycles for the bias, and holds kick for 4 cycles. From ana_en on, the presets run: Q is held on its preset through Z2, R2 is held off, R1 runs so that Y1 and X1 settle on VCM, the amplitude filter is preset, and the servo is held cleared. Through the bias wait the range units of the allpass are held off and Z1 drives the servo's offset hold, which settles Z1 where the hold's current cancels the DC current of the Z copies. Kick then holds R1's gate low, shorts C1 and C2 for about 60 ns, and drives Z1 to VCM + VREF cos(phi) while Q stays at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. At release R2 comes on at the filter's preset, the servo starts from zero with the hold keeping its current, and the presets let go. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down. While powered down Q, I, Z1, Z2 and the servo's preset nodes are held at VSSA, so a start does not depend on how long the macro has been off. EN or RST_N must be low while VDDA and VDDD come up.
 
 Results
 -------
 
 Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`), with the netlists, seeds and benches that `bash .ci/run` uses. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window.
 
-The tune rows' figures below are from the previous revision's loop. In the clean-clone sign-off of this revision tune gave a steady point only at VC = 3.0 V in the low range at ss_cold (2.83 MHz), READY at the low end of the low range in 13.4 us (tt) and 12.6 us (ff_hot), and unsteady points elsewhere (the pending list gives each span), since the starts at VC = 3.0 V still run away.
+At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after their starts ran away (2.3 us into the high range's run, 4.6 us into the low range's), so tune gives no figure of those points at tt, nor any figure taken over every point. At ss_cold the low range's VC_lo point stops oscillating, so no figure over every point comes there either.
 
 .. list-table::
    :header-rows: 1
@@ -116,163 +116,198 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - view
    * - EN to READY, 8 MHz (function, function_tt)
      - at most 5 us
-     - 2.64 us
-     - 3.96 us
-     - 3.60 us
+     - 3.20 us
+     - 2.96 us
+     - 4.28 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz (settle_8mhz)
      - at most 3 us
-     - 0.62 us
-     - 2.14 us
-     - 2.24 us
+     - 1.00 us
+     - 0.88 us
+     - 2.40 us
+     - run8
+     - schematic, allpass extracted
+   * - settling, 8 MHz, EN 20 us after the supplies (settle_8mhz_late)
+     - at most 3 us
+     - 0.88 us
+     - 2.00 us
+     - 2.28 us
+     - run8
+     - schematic, allpass extracted
+   * - settling, 8 MHz, EN again 1.5 us after a 4 us burst (settle_8mhz_second)
+     - at most 3 us
+     - 0.88 us
+     - 1.87 us
+     - 2.28 us
      - run8
      - schematic, allpass extracted
    * - amplitude I, 8 MHz (amp_i_8mhz)
      - 450 to 550 mV
-     - 520 mV
-     - 525 mV
-     - 540 mV
+     - 474 mV
+     - 494 mV
+     - 475 mV
      - run8
      - schematic, allpass extracted
    * - amplitude Q, 8 MHz (amp_q_8mhz)
      - 450 to 550 mV
-     - 557 mV, missed
-     - 536 mV
-     - 607 mV, missed
+     - 514 mV
+     - 509 mV
+     - 535 mV
      - run8
      - schematic, allpass extracted
    * - I/Q phase error, 8 MHz (iq_phase_8mhz)
      - at most 3 deg
-     - 0.42 deg
-     - 0.49 deg
-     - 0.13 deg
+     - 0.02 deg
+     - 0.98 deg
+     - 0.05 deg
      - run8
      - schematic, allpass extracted
    * - THD at the pins, 8 MHz (thd_8mhz), core in parentheses
      - at most 2%
-     - 1.48% (1.42%)
-     - 1.33% (1.33%)
-     - 5.01% (1.54%), missed
+     - 1.28% (1.28%)
+     - 1.19% (1.22%)
+     - 2.03% (1.42%), missed
      - run8
      - schematic, allpass extracted
    * - AGC overshoot, 5% VREF step (agc_overshoot)
      - at most 25%
-     - 19.0%
-     - 31.5%, missed
-     - 7.0%
+     - 9.7%
+     - 16.7%
+     - 9.1%
      - run8
      - schematic, allpass extracted
    * - frequency after the VC search (run8_frequency)
      - 7.84 to 8.16 MHz
+     - 7.99 MHz
      - 8.00 MHz
-     - 7.94 MHz
-     - 8.03 MHz
+     - 7.90 MHz
      - run8
      - schematic, allpass extracted
    * - settling, 2 MHz (settle_2mhz)
      - at most 10 us
-     - 4.01 us
-     - 4.52 us
-     - 3.50 us
+     - 4.50 us
+     - 4.49 us
+     - 3.01 us
+     - run2
+     - schematic, allpass extracted
+   * - settling, 2 MHz, EN 20 us after the supplies (settle_2mhz_late)
+     - at most 10 us
+     - 4.50 us
+     - 5.00 us
+     - 3.01 us
      - run2
      - schematic, allpass extracted
    * - amplitude I, 2 MHz (amp_i_2mhz)
      - 450 to 550 mV
-     - 517 mV
-     - 506 mV
-     - 538 mV
+     - 470 mV
+     - 470 mV
+     - 470 mV
      - run2
      - schematic, allpass extracted
    * - amplitude Q, 2 MHz (amp_q_2mhz)
      - 450 to 550 mV
-     - 518 mV
-     - 505 mV
-     - 542 mV
+     - 474 mV
+     - 474 mV
+     - 479 mV
      - run2
      - schematic, allpass extracted
    * - THD at the pins, 2 MHz (thd_2mhz)
      - at most 2%
-     - 1.12%
-     - 0.81%
-     - 2.22%, missed
+     - 0.86%
+     - 0.61%
+     - 1.31%
      - run2
      - schematic, allpass extracted
    * - frequency after the VC search (run2_frequency)
      - 1.96 to 2.04 MHz
-     - 1.995 MHz
-     - 1.992 MHz
      - 2.000 MHz
+     - 2.004 MHz
+     - 1.993 MHz
      - run2
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 8 MHz (kick_amplitude_8mhz)
      - at most 600 mV
-     - 573 mV
-     - 566 mV
-     - 578 mV
+     - 523 mV
+     - 547 mV
+     - 538 mV
      - run8
      - schematic, allpass extracted
    * - Q's mean from VCM, 8 MHz (q_mean_8mhz)
      - at most 50 mV
-     - 7 mV
-     - 17 mV
-     - 7 mV
+     - 11 mV
+     - 15 mV
+     - 10 mV
      - run8
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 2 MHz (kick_amplitude_2mhz)
      - at most 600 mV
-     - 516 mV
-     - 505 mV
-     - 533 mV
+     - 473 mV
+     - 487 mV
+     - 474 mV
      - run2
      - schematic, allpass extracted
    * - Q's mean from VCM, 2 MHz (q_mean_2mhz)
      - at most 50 mV
-     - 2 mV
-     - 27 mV
-     - 15 mV
+     - 9 mV
+     - 11 mV
+     - 14 mV
      - run2
+     - schematic, allpass extracted
+   * - EN to READY over 8 mismatch samples, 8 MHz (mc8_ready)
+     - at most 5 us
+     - 2.64 to 4.00 us
+     - 
+     - 
+     - mc8
+     - schematic, allpass extracted
+   * - amplitude of OUTI and OUTQ over 8 mismatch samples, 8 MHz (mc8_amplitude_min, mc8_amplitude_max)
+     - 450 to 550 mV
+     - 443.7 to 547.9 mV, missed by sample 8's OUTI
+     - 
+     - 
+     - mc8
      - schematic, allpass extracted
    * - largest amplitude after kick and Q's mean at the tune points (tune_kick_amplitude, tune_q_mean)
      - at most 600 mV and 50 mV
      - no figure, missed
      - no figure, missed
-     - no figure, missed
+     - 1665 mV and 342 mV, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC_lo (tune_high_min_tt, tune_high_min)
      - at most 4 MHz (tt), 6 MHz
-     - no steady point, missed
-     - no steady point, missed
-     - no steady point, missed
+     - 4.09 MHz on 544 to 726 mV, not steady, missed
+     - 3.59 MHz on 616 to 767 mV, not steady, missed
+     - 4.52 MHz on 551 to 715 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC = 3.0 V (tune_high_max_tt, tune_high_max)
      - at least 12 MHz (tt), 10 MHz
-     - no steady point, missed
-     - no steady point, missed
-     - no steady point, missed
+     - run stopped, missed
+     - 11.61 MHz on 256 to 609 mV, not steady, missed
+     - 11.82 MHz on 499 to 575 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - low range at VC_lo (tune_low_min_tt, tune_low_min)
      - at most 1 MHz (tt), 1.5 MHz
-     - no steady point, missed
-     - no steady point, missed
-     - no steady point, missed
+     - 0.68 MHz on 389 to 599 mV, not steady, missed
+     - oscillation dies, missed
+     - 0.79 MHz on 421 to 665 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - low range at VC = 3.0 V (tune_low_max_tt, tune_low_max)
      - at least 3 MHz (tt), 2.5 MHz
-     - no steady point, missed
-     - no steady point, missed
-     - no steady point, missed
+     - run stopped, missed
+     - 2.94 MHz on 409 to 523 mV, not steady, missed
+     - 3.04 MHz on 248 to 540 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - amplitude in tune's windows (tune_amplitude_min, tune_amplitude_max)
      - 450 to 550 mV
-     - 6 to 1317 mV, missed
      - no figure, missed
      - no figure, missed
+     - 248 to 715 mV, missed
      - tune
      - schematic, allpass extracted
    * - AGC overshoot at the tune points (tune_agc_overshoot)
@@ -284,14 +319,14 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - schematic, allpass extracted
    * - EN to READY at the low end of the low range (ready_1mhz)
      - at most 20 us
-     - 22.2 us, missed
-     - 17.2 us
+     - 14.1 us
      - no figure, missed
+     - 9.5 us
      - tune
      - schematic, allpass extracted
    * - I/Q phase sigma, open loop, 30 samples (iq_phase_sigma)
      - at most 1 deg
-     - 0.39 deg
+     - 0.36 deg
      - 
      - 
      - phase_ac
@@ -305,7 +340,7 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - schematic
    * - active current, VC = 3.0 V (idd_active)
      - at most 1.0 mA
-     - 1.299 mA, missed
+     - 1.304 mA, missed
      - 
      - 
      - active
@@ -314,7 +349,7 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - at most 2 uA
      - 
      - 
-     - 1.66 uA
+     - 1.60 uA
      - pd
      - schematic, allpass extracted, sequencer as routed cells
    * - ICFOA peaking on loop loads (icfoa_peaking)
@@ -333,9 +368,9 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - schematic
    * - model frequency against the transistors (model_frequency)
      - at most 3%
-     - 1.65%
-     - 0.50%
-     - 2.83%
+     - 2.39%
+     - 2.13%
+     - 2.49%
      - model
      - model against schematic, allpass extracted
    * - sequencer bench around the model, failures (seq_bench)
@@ -382,16 +417,16 @@ The tune rows' figures below are from the previous revision's loop. In the clean
      - Leeson estimate from .noise, schematic, allpass extracted
    * - frequency pushing, VDDA 3.0 to 3.6 V, stretch (pushing)
      - at most 1 %/V
-     - 0.83 %/V
-     - 1.53 %/V, missed
-     - 1.01 %/V, missed
+     - 0.88 %/V
+     - 0.98 %/V
+     - 0.92 %/V
      - push
      - schematic, allpass extracted
    * - allpass I, Q driven at 500 mV and 8 MHz (allpass_amplitude)
      - 450 to 550 mV
-     - 455 mV
-     - 479 mV
-     - 436 mV, missed
+     - 456 mV
+     - 474 mV
+     - 442 mV, missed
      - ap8
      - extracted
    * - latch-up tie distance, own script (latchup_ties)
@@ -423,32 +458,37 @@ The whole-circuit benches also print how the loop leaves kick and how its charge
      - ff_hot
      - bench
    * - Q's mean less VCM in the first period after kick, 8 MHz
-     - +14 mV
-     - +9 mV
-     - +1 mV
+     - +4 mV
+     - +2 mV
+     - -11 mV
      - run8
    * - Q's mean less VCM in the first period after kick, 2 MHz
-     - +56 mV
-     - +97 mV
-     - +52 mV
+     - -14 mV
+     - -8 mV
+     - -18 mV
      - run2
    * - initial envelope rate after kick, 8 MHz
-     - -0.07 per us
-     - -0.56 per us
-     - -0.45 per us
+     - -0.23 per us
+     - +0.11 per us
+     - -0.63 per us
      - run8
    * - initial envelope rate after kick, 2 MHz
-     - -0.05 per us
-     - -0.22 per us
-     - +0.13 per us
+     - -0.17 per us
+     - -0.13 per us
+     - +0.03 per us
      - run2
    * - radius of I and Q just after kick, 8 MHz
-     - 548 mV
-     - 547 mV
-     - 511 mV
+     - 465 mV
+     - 483 mV
+     - 410 mV
      - run8
+   * - radius of I and Q just after kick, 2 MHz
+     - 457 mV
+     - 484 mV
+     - 401 mV
+     - run2
 
-The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run). The start at VC = 3.0 V still runs away, so OUTQ swings 2.24 V peak to peak there instead of 1.0 V, and the co-simulated sequencer draws no VDDD current in this bench.
+The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run of this revision, schematic with the allpass extracted). OUTQ swings 1.07 V peak to peak there. The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.29 uA to the level shifters.
 
 .. list-table::
    :header-rows: 1
@@ -457,25 +497,25 @@ The active bench puts each block of the top netlist on its own VDDA branch (tt, 
      - measured
      - budget
    * - allpass (ICFOA+ with its W buffer)
-     - 377.1 uA
+     - 379.9 uA
      - 250 uA
    * - integrator (ICFOA- with its W buffer)
-     - 492.5 uA
+     - 485.4 uA
      - 300 uA
    * - pin buffers, OUTI and OUTQ
-     - 95.0 and 100.4 uA
+     - 95.3 and 95.1 uA
      - 160 uA
    * - rectifier and replica
-     - 81.0 uA
+     - 68.3 uA
      - 60 uA
    * - agc, agood and servo
-     - 13.8, 21.7 and 16.9 uA
+     - 14.0, 24.9 and 39.6 uA
      - 30 uA
    * - bias and VCM
      - 100.9 uA
      - 30 uA
    * - total (limit 1000 uA)
-     - 1299 uA
+     - 1304 uA
      - 850 uA
 
 Model
@@ -493,25 +533,25 @@ qosc_model is a real-number SystemVerilog model with the ports of qosc, the anal
      - model / transistors, 2 MHz
      - freq_error_pct
    * - tt
-     - 2.368 V
-     - 8.016 / 8.024 MHz
-     - 2.487 V
-     - 2.009 / 2.043 MHz
-     - 1.65%
+     - 2.348 V
+     - 7.996 / 7.935 MHz
+     - 2.476 V
+     - 1.999 / 2.048 MHz
+     - 2.39%
    * - ss_cold
-     - 2.494 V
-     - 8.039 / 8.070 MHz
-     - 2.582 V
-     - 2.002 / 2.012 MHz
-     - 0.50%
+     - 2.476 V
+     - 8.034 / 7.957 MHz
+     - 2.575 V
+     - 1.982 / 2.025 MHz
+     - 2.13%
    * - ff_hot
-     - 2.390 V
-     - 8.100 / 7.979 MHz
-     - 2.544 V
-     - 2.007 / 2.066 MHz
-     - 2.83%
+     - 2.362 V
+     - 8.085 / 7.955 MHz
+     - 2.528 V
+     - 2.005 / 2.056 MHz
+     - 2.49%
 
-These are model figures against schematic, allpass extracted (model bench, development runs). The ff_hot figure meets the 3% row by 0.17%. The largest errors are at 2 MHz, where the model runs 0.5% to 2.8% under the transistors, and at 8 MHz at ff_hot, where it runs 1.5% above them. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
+These are model figures against schematic, allpass extracted (model bench, development run of this revision). The largest errors are at 2 MHz, where the model runs 2.1% to 2.5% under the transistors; at 8 MHz it runs 0.8% to 1.6% above them. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
 
 Long records
 ------------
@@ -571,12 +611,12 @@ The model's frequency and OUTQ amplitude at the end of each record (10 us in the
 Crossings
 ---------
 
-Each block's shortest bench, run8 and tune ran once at the crossings outside CI (`make crossings`): ss at 100 C and 3.0 V with wcs passives (ss_hot_low), ff at 0 C and 3.6 V with bcs (ff_cold_high), ff at 100 C and 3.0 V with bcs (ff_hot_low), ss devices with bcs passives at 0 C and 3.0 V (ss_bcs) and ff devices with wcs passives at 100 C and 3.6 V (ff_wcs). stab peaks at 1.16 dB at ff_hot_low, over its 1 dB row. startup and the rectifier meet their rows at every crossing, and the open-loop I/Q phase stays within 1 degree of quadrature. run8 reaches READY within 5 us where it gives a figure, misses Q's amplitude at ff_cold_high, ff_hot_low and ss_bcs, misses THD at every crossing, runs at 8.22 MHz (ff_cold_high) and 8.17 MHz (ss_bcs), and stops oscillating at ff_wcs. At ss_hot_low the 8 MHz point lies beyond VC = 3.0 V (7.92 MHz there). tune holds no steady point at any crossing except the low range's VC = 3.0 V point at ss_bcs (3.52 MHz), and at ff_cold_high it stopped with "timestep too small". The design review's "Crossings" table gives every figure.
+Each block's shortest bench and run8 ran once at the crossings outside CI on this revision (`signoff sim bench/crossings.toml BENCH`, development runs), and tune on the previous revision only: ss at 100 C and 3.0 V with wcs passives (ss_hot_low), ff at 0 C and 3.6 V with bcs (ff_cold_high), ff at 100 C and 3.0 V with bcs (ff_hot_low), ss devices with bcs passives at 0 C and 3.0 V (ss_bcs) and ff devices with wcs passives at 100 C and 3.6 V (ff_wcs). stab peaks at 1.16 dB at ff_hot_low, over its 1 dB row. startup and the rectifier meet their rows at every crossing, and the open-loop I/Q phase stays within 1 degree of quadrature. run8 settles within 3 us, reaches READY within 5 us and keeps THD under 2% at four crossings, misses I at ss_bcs (443 mV), Q's mean at ss_hot_low (50.9 mV) and the amplitude after kick at ff_cold_high (600.7 mV), and at ss_hot_low runs at 7.95 MHz at VC = 3.0 V. At ff_wcs it fails: 8 MHz needs VC = 2.88 V, where the start runs away, and READY never rises. On the previous revision tune held no steady point at any crossing except the low range's VC = 3.0 V point at ss_bcs (3.52 MHz). The design review's "Crossings" table gives every figure.
 
 Open rows
 ---------
 
-The rows below are not met. Each stands in the pending list with its figure from the clean-clone sign-off of this revision, and the design notes record the four cuts tried against each ("Open rows and their attempts").
+The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the development runs of this revision, and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
 
 .. list-table::
    :header-rows: 1
@@ -584,22 +624,24 @@ The rows below are not met. Each stands in the pending list with its figure from
    * - rows
      - state
    * - tuning range (eight tune rows), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz, tune_kick_amplitude, tune_q_mean
-     - the starts at VC = 3.0 V still run away, and tune stops with "timestep too small" at VC = 3.0 V in the low range at tt
-   * - amp_q_8mhz
-     - 557 mV at tt and 607 mV at ff_hot, since the allpass keeps X1's capacitive current in its Z copy
-   * - thd_8mhz, thd_2mhz
-     - 5.01% at 8 MHz and 2.22% at 2 MHz at ff_hot, where Q's larger swing clips in the pin buffer
-   * - agc_overshoot
-     - 31.5% at ss_cold, where the envelope rings with about a 2.5 us period
+     - no tune point is steady; the starts near VC = 3.0 V run away, two tt runs there stop with "timestep too small", and at ss_cold the low range's VC_lo point stops oscillating
+   * - thd_8mhz
+     - 2.03% at the pins at ff_hot (1.42% at the core)
    * - idd_active
-     - 1.299 mA against 1.0 mA, with the start at VC = 3.0 V running away
+     - 1.304 mA against 1.0 mA; the ICFOAs take 865 uA of it
+   * - mc8_amplitude_min
+     - 443.7 mV on OUTI in one of 8 mismatch samples, with Q about 8% above I since X1's current is uncancelled
    * - allpass_amplitude
-     - 436 mV at ff_hot on the extracted allpass (455 mV tt, 479 mV ss_cold), with X1's current uncancelled
+     - 442 mV at ff_hot on the extracted allpass (456 mV tt, 474 mV ss_cold), with X1's current uncancelled
+   * - ff_wcs_ready, ff_wcs_amp_i, ff_wcs_amp_q (crossings)
+     - no figure: at ff_wcs 8 MHz lies at VC = 2.88 V, where the start runs away and READY never rises
+   * - ss_bcs_amp_i, ss_hot_low_q_mean, ff_cold_high_kick_amplitude, ff_hot_low_peaking (crossings)
+     - 442.7 mV, 50.9 mV, 600.7 mV and 1.16 dB at those crossings
 
 Plots
 -----
 
-The plots below were made from the previous revision's runs, with the third cut's servo and amplitude loop, and were not made again for this revision (`make plots` remakes them).
+The plots below were made from an earlier revision's runs, with the third cut's servo and amplitude loop, and were not made again for this revision (`make plots` remakes them).
 
 .. figure:: plots/frequency_vc.png
 

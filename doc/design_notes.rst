@@ -211,6 +211,42 @@ Frequency plan. With X1's current cancelled the third cut's R1 reached only 8.7 
 
 With both parts, the allpass's own row is met at every corner on the extracted stage (ap8 529.5, 544.7 and 514.4 mV at tt, ss_cold and ff_hot, signoff run signoff/allpass.toml on the merged netlists, development run), against 480, 511 and 448.5 mV with the third cut's ICFOA+ and sizes, and the allpass grows from 75,110 um2 to 83,362 um2.
 
+Start from power-down and the kit's mismatch
+---------------------------------------------
+The fourth cut settled within its rows only when EN rose 0.1 us after the supplies, and only without mismatch. With EN 20 us after the supplies run8's start settled in 5.14 us (tt) and 5.59 us (ff_hot), with a second EN 1.5 us after a 4 us burst in 6.22 us (tt), and at ss_cold neither settled within the record. Over 8 fixed-seed mismatch samples at tt (mc8) the oscillation stopped in 5, and the other 3 settled at 562 to 735 mV, 2 of them with AGOOD low (run8, run2 and mc8 on the fourth cut, development runs, schematic with the allpass extracted). Three causes were found.
+
+- With EN low, C1, C2, C3, Q, I and the servo's capacitors floated, so the charge at EN depended on how long the macro had been off. From a leaked state Q swung to 2.7 V in the bias wait, and the servo's integrating capacitor, returned to VCM, gave its charge to the 90 kOhm VCM source when kick preset it, which pulled VCM and every preset that follows it down.
+- The Z copies' mismatch puts a DC current into Z1 that the servo must cancel. The ICFOA+ alone gave a sigma of 2.3 uA and up to 4.8 uA over 16 seeds (Y held only through R1, Z held at 0.8 V, tt), from the X and Z output pairs at 0.47 and 0.33 uA per mV of their threshold, against a servo output linear to +/-3 uA and 2 uS of proportional gain. Q's mean left VCM by about the offset over that gain, up to a volt, within a microsecond of release, and the Z copy then ran away at the bottom of the swing.
+- The amplitude loop's error amplifier reads a tenth of the error, so 1 mV at its pair moves the sum's balance by 10 mV. Its split 0.4/2 um tails moved the balance by 13 mV per mV of threshold and its 4/2 um mirror by 27 mV, and over 16 seeds the balance moved by about 150 mV a sigma, 9% of the amplitude (the agc alone with the sum swept).
+
+The fix (whole-circuit decks at VC = 2.365 V from run8's start unless named, schematic with the allpass extracted, development runs):
+
+- The servo has an offset hold: a 10 uA degenerated pair into its output mirrors, 30 uS into Z1, whose input holds on 0.3 pF against the VCM buffer. In the bias wait the range units are held off and Z1 drives that input through an NMOS switch with a half-size dummy, so the stage settles Z1 where its current cancels the offset in about 50 ns, and the hold keeps that current after release. The PI stage then takes only what the signal adds.
+- The presets run from enable instead of from kick. Q is held through Z2, R1 runs so that Y1 and X1 settle on VCM, R2 stays off until release, and the servo stays cleared until release with its integrating capacitor shorted to VCM, so its charge never reaches VCM. Q, I, Z1, Z2 and the VCM buffer's output are clamped to VSSA while powered down, so every enable starts from the same state.
+- The bias wait is 16 cycles instead of 8, and the enable edge kicks VCM, the PTAT mirror's gate and the preset amplifiers' bias line close to their levels, so VCM has settled before the hold lets go.
+- The error amplifier is the five-transistor OTA with one 2 uA tail and 0.3 MOhm between the sources, a 10/5 um pair and an 8/12 um mirror. Over 24 seeds its balance moves by 23 mV a sigma (agc alone). The reference tap lies 3.8% of the way from VREF's replica to its 0.9 tap, which puts the mean of I and Q near 500 mV at 8 MHz, and the filter's preset is 3.41 VCM - 0.15 VC (0.82 VC in the low range), at the new balance of R2b's gate.
+
+These failures were met on the way:
+
+- The hold first read against VCM and returned to VSSA, and VCM still moved in the bias wait, so the hold took the wrong current and Q's mean ran 0.3 V off after release. Returned to VCM, the hold's own swing pulled VCM down. It reads against the VCM buffer now.
+- The preset amplifiers' bias line carried about 2.7 pF of gate and settled in 0.3 us on 10 uA, so Q's preset rang through most of the bias wait. Those devices are 1 um long now, and the enable edge kicks the line.
+- VCM took 0.25 us to settle after enable, and the hold followed it through Z1's capacitance to ground, about 0.4 uA at the end of an 8-cycle wait in a second burst at ss_cold. With the kicks and 12 cycles the second burst at ss_cold still settled in 2.75 us, at the row's edge, so the wait is 16 cycles.
+- With R2 held off from enable, R2b's gate joined vg only at release and took about 30 fC from the filter node, which dropped vg by 0.25 V, and the envelope fell to 0.26 V before the loop regrew. R2 on for the second phase of kick raised Q's preset by 0.1 V through the preset amplifier's output impedance, since it sinks R2's current, and released the loop at about 600 mV. R2 stays off to release, and a 13.5 fF capacitor from the release edge returns the charge of R2b's gate to vg.
+- R2 in the whole bias wait made Q's preset ring against R2's negative resistance, and R2b alone in the wait moved the acquired offset by about 0.3 uA, so Q's mean drifted 0.15 V after release.
+- The preset amplifiers' tails kicked VCM by 28 mV at release through their gate charge, and the filter's preset followed VCM into vg. The filter preset's VCM tap opens at release and the tails drop about 20 ns later.
+- The servo's output mirrors first ran 1 um long to keep Z1's capacitance down, and their output conductance raised R2b's balance by 35 mV. They are 4 um long with a PMOS cascode on Z1.
+- The second burst first started from what the first left (I at 1.2 V, Q at 0.9 V) and rang, settling in 5.14 us at ss_cold, until the power-down clamps went in.
+
+Over 8 mismatch samples at tt every sample now oscillates with READY in 2.64 to 4.00 us and Q's mean within 22 mV of VCM, but the amplitude spans 443.7 to 547.9 mV (mc8, development run of this revision). Q runs about 8% above I at 8 MHz, since the allpass's X1 current is uncancelled, and the rectifier's own mismatch spreads the amplitude by 14.5 mV a sigma (rect, 30 samples), so no centre of the reference tap holds both outputs of every sample. Three centres were tried, each on the netlist of its run and so on its own draw of the samples, with the reference tap 1.8% (449 to 535 mV), 0.9% (476 to 572 mV) and 3.8% (444 to 548 mV) of the way to the replica's 0.9 tap. mc8_amplitude_min stays open until the X1 cancellation is taken.
+
+At the ff_wcs crossing (ff devices, wcs passives, 100 C, 3.6 V, no mismatch) run8's search puts 8 MHz at VC = 2.880 V, near the top of the range, and there the start runs away as at VC = 3.0 V in tune. The envelope passes 700 mV within 0.5 us of release, X2 clips at the bottom once I passes 1.5 V, the integrator's Z output reaches VDDA and Q's mean climbs to about 2.5 V, so READY never rises (crossings run8, development run of this revision). Three presets of R2b's gate were tried there, each keeping 2.38 V at VC = 2.352 V (whole circuit at VC = 2.88 V with EN at 0.2 us, development runs, schematic with the allpass extracted):
+
+- 3.41 VCM - 0.15 VC, this revision's, 2.25 V at release: the envelope reached 650 mV 0.2 us after release and Q's mean ran off 0.4 us after release.
+- 4.15 VCM - 0.4 VC, 2.12 V at release: 690 mV 0.4 us after release, 1.2 V at 0.6 us, and the same runaway.
+- 4.74 VCM - 0.6 VC, 2.01 V at release: the envelope fell to 368 mV, then grew again while R2b's gate moved by only 0.1 V a microsecond, and ran away 2.4 us after release. At tt with VC = 3.0 V the same preset let the envelope fall to 41 mV before it overshot and ran away.
+
+Near VC = 3.0 V a tenth of a volt on R2b's gate swings the envelope from decay to fast growth, and the amplitude loop cannot follow, so the preset alone cannot place the start. The ff_wcs rows stay open with the tuning rows, and this revision keeps its own preset.
+
 Open rows and their attempts
 ----------------------------
 Four cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), the third cut is the previous revision, and this revision takes the fourth cut's servo, kick and amplitude loop but not its ICFOAs and frequency plan (sections above). Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.
@@ -266,3 +302,5 @@ Four cuts have been built against the rows below. The first cut is this design's
      - 462 mV at tt with the new servo; 529.5, 544.7 and 514.4 mV with the ICFOA+ cancellation and the new C2 (not taken)
 
 The PI servo and the release on the orbit hold Q's mean within 50 mV at 8 and 2 MHz, which closes settle_8mhz and amp_q_2mhz. The allpass still keeps X1's capacitive current in its Z copy in this revision, so Q runs above I at 8 MHz. The fourth cut's cancellation and sizes fix that on the allpass's own bench, but the amplitude loop's presets and the kick's release angle must be set again for them before the whole circuit keeps its met rows, and the starts at VC = 3.0 V still run away.
+
+With the start from power-down and the offset hold (section above), amp_q_8mhz (514, 509 and 535 mV), thd_2mhz (0.86%, 0.61% and 1.31%) and agc_overshoot (9.7%, 16.7% and 9.1%) are met at tt, ss_cold and ff_hot. thd_8mhz reads 1.28%, 1.19% and 2.03% at the pins (1.42% at the core at ff_hot), idd_active 1.304 mA with OUTQ at 1.07 V peak to peak, and allpass_amplitude 456, 474 and 442 mV once the servo holds I's mean within 10 mV of VCM (run8, active and ap8, development runs of this revision). No tune point is steady. At tt the two runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune now reads each point's run apart: a stopped run gives none of its point's figures, nor any figure taken over every point, and the other points' figures stand.

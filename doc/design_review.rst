@@ -204,6 +204,29 @@ The third cut, with its allpass extracted, was reviewed by reading its netlists 
      - Measure I/Q on the extracted allpass at VC_lo, 8 MHz and 3.0 V.
      - tune prints each point's I/Q balance at the pins (iq_balance_pct) and run8 gives I and Q at 8 MHz (I 520, Q 557 mV at tt). With the third cut's loop I ran 26% under Q at VC = 1.85 V and 12% over it at 3.0 V in the high range (tune, tt, on unsteady points).
 
+Faults found in the fourth cut's start
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run, result
+   * - 27
+     - Under mismatch the Z copies put microamps into Z1 and the error pair's offset counts tenfold, so 5 of 8 samples stop.
+     - fatal
+     - Servo offset hold taken up in the bias wait, five-transistor error OTA.
+     - mc8 oscillates in all 8 samples, at 444 to 548 mV.
+   * - 28
+     - With EN late or again, floating capacitors start the loop from leftover charge, and it settles in 5.1 to 6.2 us.
+     - serious
+     - Presets from enable, power-down clamps, 16-cycle bias wait.
+     - run8 and run2 late and second starts, met.
+
 Runs outside CI
 ---------------
 
@@ -220,7 +243,7 @@ Runs outside CI
 Crossings
 ---------
 
-Each block's shortest bench and run8 ran once at the crossings outside CI (`signoff sim bench/crossings.toml BENCH`, this revision, schematic with the allpass extracted where run8 uses it; nominal devices, no mismatch samples). ss_hot_low is ss, 100 C, 3.0 V with wcs passives, ff_cold_high ff, 0 C, 3.6 V with bcs, ff_hot_low ff, 100 C, 3.0 V with bcs, ss_bcs ss, 0 C, 3.0 V with bcs passives and ff_wcs ff, 100 C, 3.6 V with wcs passives. tune ran later on the same netlists (`signoff sim bench/crossings.toml tune --corner CROSSING`, one crossing at a time). A tune point counts only when both outputs stay within 450 to 550 mV through its window, so each tune cell gives the frequency and the amplitude span that the point ran at, and says when it was not steady.
+Each block's shortest bench and run8 ran once at the crossings outside CI (`signoff sim bench/crossings.toml BENCH`, this revision, schematic with the allpass extracted where run8 uses it; nominal devices, no mismatch samples). ss_hot_low is ss, 100 C, 3.0 V with wcs passives, ff_cold_high ff, 0 C, 3.6 V with bcs, ff_hot_low ff, 100 C, 3.0 V with bcs, ss_bcs ss, 0 C, 3.0 V with bcs passives and ff_wcs ff, 100 C, 3.6 V with wcs passives. tune ran on the previous revision's netlists (`signoff sim bench/crossings.toml tune --corner CROSSING`, one crossing at a time) and was not run again on this one. A tune point counts only when both outputs stay within 450 to 550 mV through its window, so each tune cell gives the frequency and the amplitude span that the point ran at, and says when it was not steady.
 
 .. list-table::
    :header-rows: 1
@@ -256,40 +279,52 @@ Each block's shortest bench and run8 ran once at the crossings outside CI (`sign
      - -0.20
      - 0.66
    * - run8 READY (at most 5 us)
-     - 3.28 us
-     - 2.44 us
-     - 4.08 us
-     - 3.32 us
+     - 4.76 us
+     - 2.76 us
+     - 4.24 us
+     - 3.80 us
      - no figure
    * - run8 settle (at most 3 us)
-     - 2.78 us
-     - 1.58 us
-     - 2.37 us
-     - 1.35 us
+     - 2.39 us
+     - 1.89 us
+     - 2.27 us
+     - 1.88 us
      - no figure
    * - run8 I / Q (450 to 550 mV)
-     - 545 / 543 mV
-     - 475 / 580 mV, Q missed
-     - 510 / 590 mV, Q missed
-     - 464 / 555 mV, Q missed
+     - 500 / 493 mV
+     - 458 / 539 mV
+     - 469 / 522 mV
+     - 443 / 519 mV, I missed
      - no figure
    * - run8 THD at the pins (at most 2%)
-     - 2.60%, missed
-     - 4.69%, missed
-     - 5.30%, missed
-     - 2.32%, missed
+     - 1.80%
+     - 1.77%
+     - 1.55%
+     - 1.74%
      - no figure
    * - run8 frequency (7.84 to 8.16 MHz)
-     - 7.92 MHz at VC = 3.0 V
-     - 8.22 MHz, missed
-     - 8.02 MHz
-     - 8.17 MHz, missed
-     - no figure
+     - 7.95 MHz at VC = 3.0 V
+     - 7.95 MHz
+     - 7.93 MHz
+     - 7.98 MHz
+     - no figure, VC = 2.88 V
    * - run8 AGC overshoot (at most 25%)
-     - 32%, missed
-     - 13%
-     - 12%
-     - 17%
+     - 20.6%
+     - 8.9%
+     - 9.7%
+     - 9.3%
+     - no figure
+   * - run8 Q's mean from VCM (project, at most 50 mV)
+     - 50.9 mV, missed
+     - 12.5 mV
+     - 6.0 mV
+     - 8.2 mV
+     - no figure
+   * - run8 largest amplitude after kick (project, at most 600 mV)
+     - 497 mV
+     - 600.7 mV, missed
+     - 522 mV
+     - 525 mV
      - no figure
    * - tune, high range at VC = 1.85 V
      - 2.78 MHz on 495 to 645 mV, not steady
@@ -316,4 +351,4 @@ Each block's shortest bench and run8 ran once at the crossings outside CI (`sign
      - 3.52 MHz on 483 to 524 mV, steady
      - 2.41 MHz on 44 to 1018 mV, not steady
 
-At ss_hot_low the Vc search reached the top of the pin range at 3.0 V and the loop ran at 7.92 MHz there, so the 8 MHz point lies just beyond VC = 3.0 V at that crossing. At ff_wcs the search closed at VC = 2.93 V, but the main run had fewer than three rising crossings of OUTQ in its measurement window (the oscillation had stopped), so run8 gave no figure. At ff_cold_high tune stopped with "timestep too small" at 15.9 us in the low range's VC = 3.0 V run, and the bench gave no figure for any of its four points. Only the low range's VC = 3.0 V point at ss_bcs held a steady amplitude. Every other tune point at the crossings grew into clipping, swung or did not oscillate, as at the CI corners. These misses stand in the pending list with the same rows at the CI corners.
+The stab, startup, rect, phase_ac and run8 rows are from this revision (`signoff sim bench/crossings.toml BENCH`, development runs); the tune rows are from the previous revision's loop and were not run again. At ss_hot_low the Vc search reached the top of the pin range, and the loop runs at 7.95 MHz at VC = 3.0 V. At ff_wcs the search put 8 MHz at VC = 2.88 V, where the start runs away as at VC = 3.0 V in tune: the envelope passes 700 mV within 0.5 us of release, X2 clips and Q's mean climbs to about 2.5 V, so the main run had no rising crossings of OUTQ in its window and run8 gave no figure. At ff_cold_high tune stopped with "timestep too small" at 15.9 us in the low range's VC = 3.0 V run, and the bench gave no figure for any of its four points. Only the low range's VC = 3.0 V point at ss_bcs held a steady amplitude. Every other tune point at the crossings grew into clipping, swung or did not oscillate, as at the CI corners. The tune misses stand in the pending list with the same rows at the CI corners. The ff_wcs case, I at ss_bcs, Q's mean at ss_hot_low, the amplitude after kick at ff_cold_high and the peaking at ff_hot_low are rows of their own in the crossings configuration and stand in the pending list.

@@ -36,10 +36,12 @@ xsd injectmid injectmid drive vssa sg13_hv_nmos w=1u l=0.5u $ one more threshold
 
 * enable kick
 * the enable edge couples each slow gate line close to its running value, so
-* the core settles in tens of ns instead of slewing pbias at 5 uA. ptatbias
-* carries little gate since vcm runs at 5 uA and needs no kick
+* the core settles in tens of ns instead of slewing pbias at 5 uA, and vcm is
+* near its level while the servo takes up its offset in the bias wait
 xkc pbias enab cap_cmim w=11u l=11u                         $ 0.18 pf, 1.4 V step at 3.3 V
 xkg ptatgate ena cap_cmim w=7u l=7u                         $ 74 ff
+xkp ptatbias enab cap_cmim w=3.2u l=3.2u                    $ 15 ff, 1.1 V step
+xkv vcm ena cap_cmim w=11.5u l=11.5u                        $ 0.2 pf, steps vcm near its level for the servo's offset hold
 
 * power-down
 xfc pbias ena vdda vdda sg13_hv_pmos w=0.5u l=2u            $ weak, so the kick is not lost

@@ -12,13 +12,14 @@ xlqsign qsign qsign_d vddd vssa lvldn
 xbias ena enab vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdda vssa bias
 
 * oscillator core
-xap q i z1 g1 vcm ib1 ena enab rng rngb kap vdda vssa allpass
-xint i q vc vg vcm ib2 ena enab rng kick kickb vpre vdda vssa integrator
-xservo q vcm vcmb z1 ib8 ena servoen rng vdda vssa servo
+xap q i z1 g1 vcm ib1 ena enab rngap rngbap kap vdda vssa allpass
+xint i q vc vg vcm ib2 ena enab rng hold holdb hold vpre vdda vssa integrator
+xservo q vcm vcmb z1 ib8 ena servoen acq rng vdda vssa servo
 
 * amplitude loop
 xrect i q vcm vref ib5 ena enab vsum vrep vhi vlo vdda vssa rectifier
-xagc vsum vrep vhi vc vcm vref kick kickb rng rngb ib6 ena enab vdda vssa vg vpre servoen vcmb z1 kap g1 agc
+xagc vsum vrep vlo vc vcm vref kick kickb rng rngb ib6 ena enab vdda vssa vg vpre servoen vcmb z1 kap g1
++ hold holdb acq rngap rngbap agc
 xagood vsum vhi vlo q vcm ib7 ena enab vdda vssa agood qsign agood
 
 * pin buffers

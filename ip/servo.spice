@@ -1,4 +1,4 @@
-.subckt servo q vcm vcmb z1 ibias ena run rng vdda vssa
+.subckt servo q vcm vcmb z1 ibias ena run acq rng vdda vssa
 
 * pi servo on the charge mode of c1 and c2
 * the mode integrates the current into z1 at 1/(c1 - c2), so the loop is a double
@@ -12,13 +12,12 @@ xcf qf vssa cap_cmim w=10u l=10u                          $ 0.15 pF
 xcfa qf fa cap_cmim w=17.3u l=17.3u                       $ 0.45 pF, low range
 xsf fa rng vssa vssa sg13_hv_nmos w=1u l=0.45u
 
-* preset during kick and while disabled
-* qf, vi and the zero node go to vcm from the kick's own buffer. The output
-* stage then carries the middle of the z offsets seen over the corners, so the
-* current into z1 does not step at release.
+* preset until release and while disabled
+* qf and vi go to vcm from the kick's own buffer, and the integrating capacitor is
+* shorted, so no charge of it reaches vcm at enable.
 xk1 vcmb clear qf vssa sg13_hv_nmos w=1u l=0.45u
 xk2 vcmb clear vi vssa sg13_hv_nmos w=1u l=0.45u
-xk3 vcmb clear zc vssa sg13_hv_nmos w=2u l=0.45u
+xk3 vcm clear zc vssa sg13_hv_nmos w=2u l=0.45u
 xk4 clear run vssa vssa sg13_hv_nmos w=1u l=0.45u
 xk5 clear run vdda vdda sg13_hv_pmos w=1u l=0.4u
 
@@ -43,8 +42,8 @@ xm12 p1 p1 vdda vdda sg13_hv_pmos w=1u l=8u
 xm13 vi p1 vdda vdda sg13_hv_pmos w=1u l=8u
 
 * integrating capacitor and series zero
-* returned to vcm, so that kick presets it without moving any charge. Its
-* current into vcm is the integrator's, under 0.1 uA.
+* returned to vcm, so that its preset is a short. Its current into vcm is the
+* integrator's, under 0.1 uA.
 xrz1 vi rz1 vssa rppd w=0.5u l=413u                       $ 0.86 MOhm in all, sets the proportional gain
 xrz2 rz1 rz2 vssa rppd w=0.5u l=413u
 xrz3 rz2 rz3 vssa rppd w=0.5u l=413u
@@ -60,11 +59,31 @@ xrd3 t2 s2a vssa rppd w=0.5u l=279u                       $ 0.29 MOhm in all
 xrd4 t2 s2b vssa rppd w=0.5u l=279u
 xm15 a2 vcm s2a s2a sg13_hv_pmos w=4u l=2u
 xm16 b2 vi s2b s2b sg13_hv_pmos w=4u l=2u
-xm17 a2 a2 vssa vssa sg13_hv_nmos w=2u l=4u
-xm18 b2 b2 vssa vssa sg13_hv_nmos w=2u l=4u
-xm19 z1 a2 vssa vssa sg13_hv_nmos w=2u l=4u
-xm20 p2 b2 vssa vssa sg13_hv_nmos w=2u l=4u
-xm21 p2 p2 vdda vdda sg13_hv_pmos w=4u l=4u
-xm22 z1 p2 vdda vdda sg13_hv_pmos w=3.95u l=4u            $ with the drain step, about zero at vi = vcm, the middle of the z offsets over the corners
+
+* offset hold, 30 uS into z1 and linear to +/-7 uA
+* the z copies' mismatch puts microamps into z1, more than the integrator can take
+* up before q's mean runs off. While acq is high, z1 drives the hold, and the
+* stage settles z1 where the offset is cancelled. The hold then keeps that current.
+* It reads against the vcm buffer, since vcm is still settling in the bias wait.
+xm23 t3 pb vdda vdda sg13_hv_pmos w=10u l=2u              $ 10 uA
+xrd5 t3 s3a vssa rppd w=0.5u l=21.2u                      $ 22 kOhm in all
+xrd6 t3 s3b vssa rppd w=0.5u l=21.2u
+xm24 a2 vcmb s3a s3a sg13_hv_pmos w=10u l=2u
+xm25 b2 vh s3b s3b sg13_hv_pmos w=10u l=2u
+xch vh vcmb cap_cmim w=14.1u l=14.1u                      $ 0.3 pF, 50 ns with z1 in the high range
+xsa1 z1 acq vh vssa sg13_hv_nmos w=1u l=0.45u             $ nmos alone, the pmos is off near vcm
+xsa2 vh acqb vh vssa sg13_hv_nmos w=0.5u l=0.45u          $ dummy, takes back the switch's channel charge
+xsa3 acqb acq vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xsa4 acqb acq vdda vdda sg13_hv_pmos w=1u l=0.4u
+
+* output mirrors, shared by both stages
+* long, and cascoded on the pmos side, so that z1 sees little conductance
+xm17 a2 a2 vssa vssa sg13_hv_nmos w=6u l=4u
+xm18 b2 b2 vssa vssa sg13_hv_nmos w=6u l=4u
+xm19 z1 a2 vssa vssa sg13_hv_nmos w=6u l=4u
+xm20 p2 b2 vssa vssa sg13_hv_nmos w=6u l=4u
+xm21 p2 p2 vdda vdda sg13_hv_pmos w=12u l=4u
+xm22 pz p2 vdda vdda sg13_hv_pmos w=12u l=4u
+xm26 z1 vcm pz vdda sg13_hv_pmos w=6u l=0.5u              $ cascode, its source near 1.8 V
 .ends
 

@@ -14,8 +14,8 @@ module qosc_seq (
     output logic timeout
 );
 
-    localparam int KICK_START = 8;
-    localparam int KICK_END = 12;
+    localparam int KICK_START = 16;
+    localparam int KICK_END = 20;
     localparam int HOLD_CYCLES = 32;
     // release comes two cycles after en, so this puts timeout 512 cycles after en
     localparam int TIMEOUT_CYCLES = 510;

@@ -65,6 +65,25 @@ proc bench::deck {name title body} {
 # one or more decks, each in its own single-threaded ngspice process, all at once
 
 proc bench::ngspice {args} {
+    set texts {}
+    set failures {}
+    foreach {status text} [bench::ngspice_each {*}$args] {
+        if {$status eq "ok"} {
+            lappend texts $text
+        } else {
+            lappend failures $text
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $texts
+}
+
+# as bench::ngspice, but each deck gives "ok" and its log, or "failed" and why, so that
+# the other decks' results stay usable when one run stops
+
+proc bench::ngspice_each {args} {
     variable dir
     variable runs
     set here [pwd]
@@ -74,31 +93,31 @@ proc bench::ngspice {args} {
         incr runs
         lappend channels [open "|ngspice -b [list $file] > [list [file rootname $file].log] 2>@1" w]
     }
-    set failures {}
+    set results {}
     foreach channel $channels file $args {
-        if {[catch {close $channel} message]} {
-            lappend failures "ngspice failed on [file tail $file]: $message (log [file tail [file rootname $file]].log)"
-        }
-    }
-    cd $here
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
-
-    set texts {}
-    foreach file $args {
         set log [file rootname $file].log
+        if {[catch {close $channel} message]} {
+            lappend results failed "ngspice failed on [file tail $file]: $message (log [file tail $log])"
+            continue
+        }
         set channel [open $log r]
         set text [read $channel]
         close $channel
+        set reported ""
         foreach pattern {{*Error:*} {*error:*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses*} {*mismatched XSPICE*} {*redefinition of .subckt*}} {
             if {[string match $pattern $text]} {
-                error "ngspice reported a failure in [file tail $log]: [lindex [lsearch -inline -glob [split $text \n] $pattern] 0]"
+                set reported "ngspice reported a failure in [file tail $log]: [lindex [lsearch -inline -glob [split $text \n] $pattern] 0]"
+                break
             }
         }
-        lappend texts $text
+        if {$reported ne ""} {
+            lappend results failed $reported
+        } else {
+            lappend results ok $text
+        }
     }
-    return $texts
+    cd $here
+    return $results
 }
 
 # allpass and integrator opened at the integrator's input, driven at q and at the integrator
@@ -112,7 +131,7 @@ proc bench::open_loop {range vc} {
     return "
 xap q i z1 vc vcm ib1 vdda 0 rng rngb 0 vdda 0 allpass
 rz1 z1 vcm 1g
-xin i2 q2 vc vg vcm ib2 vdda 0 rng 0 vdda vcm vdda 0 integrator
+xin i2 q2 vc vg vcm ib2 vdda 0 rng 0 vdda 0 vcm vdda 0 integrator
 ei i2 iac q2 vcm -1
 vac iac vcm dc 0 ac 1
 cq2 q2 0 1p

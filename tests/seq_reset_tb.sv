@@ -151,7 +151,7 @@ module seq_reset_tb;
         range = 1'b0;
         wait_kick_over;
         expect_in("sequence", "release to ana_en", since_release(ana_en_cycle), 1, 1);
-        expect_in("sequence", "ana_en to kick", kick_rise_cycle - ana_en_cycle, 8, 8);
+        expect_in("sequence", "ana_en to kick", kick_rise_cycle - ana_en_cycle, 16, 16);
         expect_in("sequence", "kick width", kick_fall_cycle - kick_rise_cycle, 4, 4);
         if (range_q !== 1'b1)
             fail("range", "range_q lost the range latched at enable");

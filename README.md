@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. A PI servo now holds Q's mean within 27 mV of VCM, and kick releases the loop on its orbit with R1 held off, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner, runs within 2% of both, and raises READY at every corner. The model's frequency lies within 3% of the transistors' at every corner. The starts at VC = 3.0 V still run away, so the tuning rows and the active current stay open, Q runs above I at 8 MHz since X1's capacitive current is not cancelled yet, and THD at ff_hot and the AGC overshoot at ss_cold miss their rows. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
+This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt oscillates and raises READY. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; THD at 8 MHz at ff_hot (2.03%); the lowest amplitude over the mismatch samples (443.7 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
 
 ## Block diagram
 
@@ -49,56 +49,62 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 2.64 us | 3.96 us | 3.60 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz | at most 3 us | 0.62 us | 2.14 us | 2.24 us | run8 | schematic, allpass extracted | met |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 520 / 557 mV | 525 / 536 mV | 540 / 607 mV | run8 | schematic, allpass extracted | I met, Q missed at tt and ff_hot |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.42 deg | 0.49 deg | 0.13 deg | run8 | schematic, allpass extracted | met |
-| THD at the pins (core), 8 MHz | at most 2% | 1.48% (1.42%) | 1.33% (1.33%) | 5.01% (1.54%) | run8 | schematic, allpass extracted | missed at ff_hot |
-| AGC overshoot, 5% VREF step | at most 25% | 19.0% | 31.5% | 7.0% | run8 | schematic, allpass extracted | missed at ss_cold |
-| frequency after the Vc search | 7.84 to 8.16 MHz | 8.00 MHz | 7.94 MHz | 8.03 MHz | run8 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 573 mV | 566 mV | 578 mV | run8 | schematic, allpass extracted | met |
-| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 7 mV | 17 mV | 7 mV | run8 | schematic, allpass extracted | met |
-| settling, 2 MHz | at most 10 us | 4.01 us | 4.52 us | 3.50 us | run2 | schematic, allpass extracted | met |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 517 / 518 mV | 506 / 505 mV | 538 / 542 mV | run2 | schematic, allpass extracted | met |
-| THD at the pins, 2 MHz | at most 2% | 1.12% | 0.81% | 2.22% | run2 | schematic, allpass extracted | missed at ff_hot |
-| frequency after the Vc search | 1.96 to 2.04 MHz | 1.995 MHz | 1.992 MHz | 2.000 MHz | run2 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 516 mV | 505 mV | 533 mV | run2 | schematic, allpass extracted | met |
-| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 2 mV | 27 mV | 15 mV | run2 | schematic, allpass extracted | met |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | none | none | none | tune | schematic, allpass extracted | missed: Q reaches 707 to 740 mV |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | none | none | none | tune | schematic, allpass extracted | missed: the start runs away |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | none | none | none | tune | schematic, allpass extracted | missed: 520 to 651 mV at tt |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | none | 2.83 MHz | none | tune | schematic, allpass extracted | met at ss_cold only |
-| I/Q phase sigma, open loop | at most 1 deg | 0.39 deg (30 samples) | | | phase_ac | schematic | met |
-| rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) | | | rect | schematic | met |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.299 mA | | | active | schematic, allpass extracted | missed |
-| powered down, CLK running or stopped | at most 2 uA | | | 1.66 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
+| EN to READY, 8 MHz | at most 5 us | 3.20 us | 2.96 us | 4.28 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 1.00 us | 0.88 us | 2.40 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN 20 us after the supplies | at most 3 us | 0.88 us | 2.00 us | 2.28 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN again 1.5 us after a 4 us burst | at most 3 us | 0.88 us | 1.87 us | 2.28 us | run8 | schematic, allpass extracted | met |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 474 / 514 mV | 494 / 509 mV | 475 / 535 mV | run8 | schematic, allpass extracted | met |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.02 deg | 0.98 deg | 0.05 deg | run8 | schematic, allpass extracted | met |
+| THD at the pins (core), 8 MHz | at most 2% | 1.28% (1.28%) | 1.19% (1.22%) | 2.03% (1.42%) | run8 | schematic, allpass extracted | missed at ff_hot |
+| AGC overshoot, 5% VREF step | at most 25% | 9.7% | 16.7% | 9.1% | run8 | schematic, allpass extracted | met |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 7.99 MHz | 8.00 MHz | 7.90 MHz | run8 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 523 mV | 547 mV | 538 mV | run8 | schematic, allpass extracted | met |
+| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 15 mV | 10 mV | run8 | schematic, allpass extracted | met |
+| settling, 2 MHz | at most 10 us | 4.50 us | 4.49 us | 3.01 us | run2 | schematic, allpass extracted | met |
+| settling, 2 MHz, EN 20 us after the supplies | at most 10 us | 4.50 us | 5.00 us | 3.01 us | run2 | schematic, allpass extracted | met |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 470 / 474 mV | 470 / 474 mV | 470 / 479 mV | run2 | schematic, allpass extracted | met |
+| THD at the pins, 2 MHz | at most 2% | 0.86% | 0.61% | 1.31% | run2 | schematic, allpass extracted | met |
+| frequency after the Vc search | 1.96 to 2.04 MHz | 2.004 MHz | 2.000 MHz | 1.993 MHz | run2 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 473 mV | 487 mV | 474 mV | run2 | schematic, allpass extracted | met |
+| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 11 mV | 14 mV | run2 | schematic, allpass extracted | met |
+| EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.64 to 4.00 us |  |  | mc8 | schematic, allpass extracted | met |
+| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 443.7 to 547.9 mV |  |  | mc8 | schematic, allpass extracted | missed in sample 8 (OUTI) |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 4.09 MHz on 544 to 726 mV | 3.59 MHz on 616 to 767 mV | 4.52 MHz on 551 to 715 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | run stopped | 11.61 MHz on 256 to 609 mV | 11.82 MHz on 499 to 575 mV | tune | schematic, allpass extracted | missed: not steady |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.68 MHz on 389 to 599 mV | dies | 0.79 MHz on 421 to 665 mV | tune | schematic, allpass extracted | missed: not steady |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | run stopped | 2.94 MHz on 409 to 523 mV | 3.04 MHz on 248 to 540 mV | tune | schematic, allpass extracted | missed: not steady |
+| EN to READY at the low end of the low range | at most 20 us | 14.1 us | none | 9.5 us | tune | schematic, allpass extracted | missed at ss_cold |
+| I/Q phase sigma, open loop | at most 1 deg | 0.36 deg (30 samples) |  |  | phase_ac | schematic | met |
+| rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) |  |  | rect | schematic | met |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.304 mA |  |  | active | schematic, allpass extracted | missed |
+| powered down, CLK running or stopped | at most 2 uA |  |  | 1.60 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
 | ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
-| sequencer reset, unknown outputs | 0 | 0 | | | seq | RTL | met |
-| sequencer bench around the model, failures | 0 | 0 | | | seq | RTL and model | met |
-| model frequency against the transistors, 8 and 2 MHz | at most 3% | 1.65% | 0.50% | 2.83% | model | model against schematic, allpass extracted | met |
-| route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.53 ns, 0.124 ns | | | flow | routed standard cells, 5% derate | met |
-| phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz | | | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
-| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.83 %/V | 1.53 %/V | 1.01 %/V | push | schematic, allpass extracted | missed at ss_cold and ff_hot |
-| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 455 mV | 479 mV | 436 mV | ap8 | extracted | missed at ff_hot |
+| sequencer reset, unknown outputs | 0 | 0 |  |  | seq | RTL | met |
+| sequencer bench around the model, failures | 0 | 0 |  |  | seq | RTL and model | met |
+| model frequency against the transistors, 8 and 2 MHz | at most 3% | 2.39% | 2.13% | 2.49% | model | model against schematic, allpass extracted | met |
+| route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.54 ns, 0.124 ns |  |  | flow | routed standard cells, 5% derate | met |
+| phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz |  |  | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
+| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.88 %/V | 0.98 %/V | 0.92 %/V | push | schematic, allpass extracted | met |
+| allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 456 mV | 474 mV | 442 mV | ap8 | extracted | missed at ff_hot |
 
-The whole-circuit transient decks and the model's block runs use ngspice's KLU solver, and the main transient of run8 took 284, 382 and 293 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 305, 309 and 295 s, in development runs with up to 15 other simulations sharing the 8 cores, so the ss_cold run8 figure is over the 5-minute aim for one whole-circuit transient on that loaded machine. The model bench took 804, 883 and 782 s a corner on the same loaded machine (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. The clean-clone CI time is given under "Set-up and use".
+The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. The main transient of run8 took 682, 668 and 689 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 760, 729 and 748 s, in development runs with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient on that loaded machine. The model bench took 671, 707 and 643 s a corner on a loaded machine (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
 
 ## Supply current by block
 
-The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). The start at VC = 3.0 V still runs away, so OUTQ swings 2.24 V peak to peak there instead of 1.0 V, and the class-AB stages draw more than they would at 500 mV. The sequencer is co-simulated RTL in this bench and draws no VDDD current.
+The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). OUTQ swings 1.07 V peak to peak there. The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.29 uA to the level shifters.
 
 | block | measured, uA | budget, uA |
 |---|---|---|
-| allpass (ICFOA+ with its W buffer) | 377.1 | 250 |
-| integrator (ICFOA- with its W buffer) | 492.5 | 300 |
-| pin buffers, OUTI and OUTQ | 95.0 and 100.4 | 160 |
-| rectifier and replica | 81.0 | 60 |
-| agc, agood and servo | 13.8, 21.7 and 16.9 | 30 |
+| allpass (ICFOA+ with its W buffer) | 379.9 | 250 |
+| integrator (ICFOA- with its W buffer) | 485.4 | 300 |
+| pin buffers, OUTI and OUTQ | 95.3 and 95.1 | 160 |
+| rectifier and replica | 68.3 | 60 |
+| agc, agood and servo | 14.0, 24.9 and 39.6 | 30 |
 | bias and VCM | 100.9 | 30 |
 | level shifters | under 0.02 | |
 | sequencer (VDDD) | not simulated as cells here | 20 |
-| total (limit 1000) | 1299 | 850 |
+| total (limit 1000) | 1304 | 850 |
 
 ## Drawn allpass
 
