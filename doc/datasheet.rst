@@ -99,7 +99,7 @@ EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 16
 Results
 -------
 
-Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`), with the netlists, seeds and benches that `bash .ci/run` uses. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window.
+Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from the clean-clone sign-off of commit fce132e (`bash .ci/run`), and development runs of the same benches on the same netlists (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`) gave the same figures except mc8's (443.7 to 547.9 mV there). The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
 At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after their starts ran away (2.3 us into the high range's run, 4.6 us into the low range's), so tune gives no figure of those points at tt, nor any figure taken over every point. At ss_cold the low range's VC_lo point stops oscillating, so no figure over every point comes there either.
 
@@ -128,18 +128,18 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - 2.40 us
      - run8
      - schematic, allpass extracted
-   * - settling, 8 MHz, EN 20 us after the supplies (settle_8mhz_late)
+   * - settling, 8 MHz, EN 20 us after the supplies, READY in parentheses (settle_8mhz_late)
      - at most 3 us
-     - 0.88 us
-     - 2.00 us
-     - 2.28 us
+     - 0.88 us (3.18 us)
+     - 2.00 us (2.94 us)
+     - 2.28 us (4.26 us)
      - run8
      - schematic, allpass extracted
-   * - settling, 8 MHz, EN again 1.5 us after a 4 us burst (settle_8mhz_second)
+   * - settling, 8 MHz, EN again 1.5 us after a 4 us burst, READY in parentheses (settle_8mhz_second)
      - at most 3 us
-     - 0.88 us
-     - 1.87 us
-     - 2.28 us
+     - 0.88 us (3.10 us)
+     - 1.87 us (2.90 us)
+     - 2.28 us (4.22 us)
      - run8
      - schematic, allpass extracted
    * - amplitude I, 8 MHz (amp_i_8mhz)
@@ -191,11 +191,11 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - 3.01 us
      - run2
      - schematic, allpass extracted
-   * - settling, 2 MHz, EN 20 us after the supplies (settle_2mhz_late)
+   * - settling, 2 MHz, EN 20 us after the supplies, READY in parentheses (settle_2mhz_late)
      - at most 10 us
-     - 4.50 us
-     - 5.00 us
-     - 3.01 us
+     - 4.50 us (6.62 us)
+     - 5.00 us (7.18 us)
+     - 3.01 us (4.30 us)
      - run2
      - schematic, allpass extracted
    * - amplitude I, 2 MHz (amp_i_2mhz)
@@ -263,7 +263,7 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - schematic, allpass extracted
    * - amplitude of OUTI and OUTQ over 8 mismatch samples, 8 MHz (mc8_amplitude_min, mc8_amplitude_max)
      - 450 to 550 mV
-     - 443.7 to 547.9 mV, missed by sample 8's OUTI
+     - 444.2 to 547.7 mV, missed by sample 8's OUTI
      - 
      - 
      - mc8
@@ -616,7 +616,7 @@ Each block's shortest bench and run8 ran once at the crossings outside CI on thi
 Open rows
 ---------
 
-The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the development runs of this revision, and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
+The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the clean-clone sign-off of commit fce132e (the crossings' from development runs of this revision), and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
 
 .. list-table::
    :header-rows: 1
@@ -630,7 +630,7 @@ The rows below are not met, and the circuit fails them as stated. Each stands in
    * - idd_active
      - 1.304 mA against 1.0 mA; the ICFOAs take 865 uA of it
    * - mc8_amplitude_min
-     - 443.7 mV on OUTI in one of 8 mismatch samples, with Q about 8% above I since X1's current is uncancelled
+     - 444.2 mV on OUTI in one of 8 mismatch samples, with Q about 8% above I since X1's current is uncancelled
    * - allpass_amplitude
      - 442 mV at ff_hot on the extracted allpass (456 mV tt, 474 mV ss_cold), with X1's current uncancelled
    * - ff_wcs_ready, ff_wcs_amp_i, ff_wcs_amp_q (crossings)

@@ -237,7 +237,7 @@ These failures were met on the way:
 - The servo's output mirrors first ran 1 um long to keep Z1's capacitance down, and their output conductance raised R2b's balance by 35 mV. They are 4 um long with a PMOS cascode on Z1.
 - The second burst first started from what the first left (I at 1.2 V, Q at 0.9 V) and rang, settling in 5.14 us at ss_cold, until the power-down clamps went in.
 
-Over 8 mismatch samples at tt every sample now oscillates with READY in 2.64 to 4.00 us and Q's mean within 22 mV of VCM, but the amplitude spans 443.7 to 547.9 mV (mc8, development run of this revision). Q runs about 8% above I at 8 MHz, since the allpass's X1 current is uncancelled, and the rectifier's own mismatch spreads the amplitude by 14.5 mV a sigma (rect, 30 samples), so no centre of the reference tap holds both outputs of every sample. Three centres were tried, each on the netlist of its run and so on its own draw of the samples, with the reference tap 1.8% (449 to 535 mV), 0.9% (476 to 572 mV) and 3.8% (444 to 548 mV) of the way to the replica's 0.9 tap. mc8_amplitude_min stays open until the X1 cancellation is taken.
+Over 8 mismatch samples at tt every sample now oscillates with READY in 2.64 to 4.00 us and Q's mean within 22 mV of VCM, but the amplitude spans 444.2 to 547.7 mV (mc8, clean-clone sign-off of this revision). Q runs about 8% above I at 8 MHz, since the allpass's X1 current is uncancelled, and the rectifier's own mismatch spreads the amplitude by 14.5 mV a sigma (rect, 30 samples), so no centre of the reference tap holds both outputs of every sample. Three centres were tried, each on the netlist of its run and so on its own draw of the samples, with the reference tap 1.8% (449 to 535 mV), 0.9% (476 to 572 mV) and 3.8% (444 to 548 mV) of the way to the replica's 0.9 tap. mc8_amplitude_min stays open until the X1 cancellation is taken.
 
 At the ff_wcs crossing (ff devices, wcs passives, 100 C, 3.6 V, no mismatch) run8's search puts 8 MHz at VC = 2.880 V, near the top of the range, and there the start runs away as at VC = 3.0 V in tune. The envelope passes 700 mV within 0.5 us of release, X2 clips at the bottom once I passes 1.5 V, the integrator's Z output reaches VDDA and Q's mean climbs to about 2.5 V, so READY never rises (crossings run8, development run of this revision). Three presets of R2b's gate were tried there, each keeping 2.38 V at VC = 2.352 V (whole circuit at VC = 2.88 V with EN at 0.2 us, development runs, schematic with the allpass extracted):
 

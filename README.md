@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt oscillates and raises READY. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; THD at 8 MHz at ff_hot (2.03%); the lowest amplitude over the mismatch samples (443.7 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
+This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt oscillates and raises READY. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; THD at 8 MHz at ff_hot (2.03%); the lowest amplitude over the mismatch samples (444.2 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
 
 ## Block diagram
 
@@ -45,14 +45,14 @@ This revision takes the fourth cut's servo, kick and amplitude loop into the thi
 
 ## Results
 
-Figures are from development runs of the sign-off benches on this revision (`signoff sim signoff/qosc.toml BENCH` and `signoff sim signoff/allpass.toml ap8`, every corner), with the same netlists, seeds and benches as `bash .ci/run`. The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C.
+Figures are from the clean-clone sign-off of commit fce132e (`bash .ci/run`, which runs `signoff run signoff/allpass.toml` and `signoff run signoff/qosc.toml`), and the development runs of the same benches on the same netlists gave the same figures except mc8's (443.7 to 547.9 mV there). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
 | EN to READY, 8 MHz | at most 5 us | 3.20 us | 2.96 us | 4.28 us | run8 | schematic, allpass extracted | met |
 | settling, 8 MHz | at most 3 us | 1.00 us | 0.88 us | 2.40 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN 20 us after the supplies | at most 3 us | 0.88 us | 2.00 us | 2.28 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN again 1.5 us after a 4 us burst | at most 3 us | 0.88 us | 1.87 us | 2.28 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN 20 us after the supplies (READY in parentheses) | at most 3 us | 0.88 us (3.18 us) | 2.00 us (2.94 us) | 2.28 us (4.26 us) | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN again 1.5 us after a 4 us burst (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.87 us (2.90 us) | 2.28 us (4.22 us) | run8 | schematic, allpass extracted | met |
 | amplitude I / Q, 8 MHz | 450 to 550 mV | 474 / 514 mV | 494 / 509 mV | 475 / 535 mV | run8 | schematic, allpass extracted | met |
 | I/Q phase error, 8 MHz | at most 3 deg | 0.02 deg | 0.98 deg | 0.05 deg | run8 | schematic, allpass extracted | met |
 | THD at the pins (core), 8 MHz | at most 2% | 1.28% (1.28%) | 1.19% (1.22%) | 2.03% (1.42%) | run8 | schematic, allpass extracted | missed at ff_hot |
@@ -61,14 +61,14 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 523 mV | 547 mV | 538 mV | run8 | schematic, allpass extracted | met |
 | Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 15 mV | 10 mV | run8 | schematic, allpass extracted | met |
 | settling, 2 MHz | at most 10 us | 4.50 us | 4.49 us | 3.01 us | run2 | schematic, allpass extracted | met |
-| settling, 2 MHz, EN 20 us after the supplies | at most 10 us | 4.50 us | 5.00 us | 3.01 us | run2 | schematic, allpass extracted | met |
+| settling, 2 MHz, EN 20 us after the supplies (READY in parentheses) | at most 10 us | 4.50 us (6.62 us) | 5.00 us (7.18 us) | 3.01 us (4.30 us) | run2 | schematic, allpass extracted | met |
 | amplitude I / Q, 2 MHz | 450 to 550 mV | 470 / 474 mV | 470 / 474 mV | 470 / 479 mV | run2 | schematic, allpass extracted | met |
 | THD at the pins, 2 MHz | at most 2% | 0.86% | 0.61% | 1.31% | run2 | schematic, allpass extracted | met |
 | frequency after the Vc search | 1.96 to 2.04 MHz | 2.004 MHz | 2.000 MHz | 1.993 MHz | run2 | schematic, allpass extracted | met |
 | largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 473 mV | 487 mV | 474 mV | run2 | schematic, allpass extracted | met |
 | Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 11 mV | 14 mV | run2 | schematic, allpass extracted | met |
 | EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.64 to 4.00 us |  |  | mc8 | schematic, allpass extracted | met |
-| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 443.7 to 547.9 mV |  |  | mc8 | schematic, allpass extracted | missed in sample 8 (OUTI) |
+| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 444.2 to 547.7 mV |  |  | mc8 | schematic, allpass extracted | missed in sample 8 (OUTI) |
 | high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 4.09 MHz on 544 to 726 mV | 3.59 MHz on 616 to 767 mV | 4.52 MHz on 551 to 715 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
 | high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | run stopped | 11.61 MHz on 256 to 609 mV | 11.82 MHz on 499 to 575 mV | tune | schematic, allpass extracted | missed: not steady |
 | low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.68 MHz on 389 to 599 mV | dies | 0.79 MHz on 421 to 665 mV | tune | schematic, allpass extracted | missed: not steady |
@@ -88,7 +88,7 @@ Figures are from development runs of the sign-off benches on this revision (`sig
 | frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.88 %/V | 0.98 %/V | 0.92 %/V | push | schematic, allpass extracted | met |
 | allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 456 mV | 474 mV | 442 mV | ap8 | extracted | missed at ff_hot |
 
-The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. The main transient of run8 took 682, 668 and 689 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 760, 729 and 748 s, in development runs with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient on that loaded machine. The model bench took 671, 707 and 643 s a corner on a loaded machine (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
+The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. In that sign-off the main transient of run8 took 739, 708 and 696 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 690, 666 and 571 s, with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient, and the model bench took 916, 1009 and 864 s a corner (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
 
 ## Supply current by block
 
@@ -148,7 +148,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 | `make model-records` | the model's frequency against VC in both ranges and its start-up envelope at tt, ss_cold and ff_hot, outside CI |
 | `make plots` | the datasheet's plots in doc/plots/ from a run8 at tt, the model records and the drawn allpass |
 
-`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. Clean-clone runs of `bash .ci/run` (empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 1831 s (commit 7cd9928) and 1841 s (commit a6494d2, which only moves a shared window helper in tcl/measure.tcl), about 30 s over the 30-minute aim, each with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. The model bench took 498, 562 and 490 s a corner in the first of them (wall_s).
+`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. A clean-clone run of `bash .ci/run` on commit fce132e (empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 4672 s, far over the 30-minute aim, with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. qosc's spec check took 3116 s and its planted faults 1006 s, and the allpass's spec check 530 s.
 
 ## Repository
 
