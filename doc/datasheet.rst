@@ -611,7 +611,7 @@ The model's frequency and OUTQ amplitude at the end of each record (10 us in the
 Crossings
 ---------
 
-Each block's shortest bench and run8 ran once at the crossings outside CI on this revision (`signoff sim bench/crossings.toml BENCH`, development runs), and tune on the previous revision only: ss at 100 C and 3.0 V with wcs passives (ss_hot_low), ff at 0 C and 3.6 V with bcs (ff_cold_high), ff at 100 C and 3.0 V with bcs (ff_hot_low), ss devices with bcs passives at 0 C and 3.0 V (ss_bcs) and ff devices with wcs passives at 100 C and 3.6 V (ff_wcs). stab peaks at 1.16 dB at ff_hot_low, over its 1 dB row. startup and the rectifier meet their rows at every crossing, and the open-loop I/Q phase stays within 1 degree of quadrature. run8 settles within 3 us, reaches READY within 5 us and keeps THD under 2% at four crossings, misses I at ss_bcs (443 mV), Q's mean at ss_hot_low (50.9 mV) and the amplitude after kick at ff_cold_high (600.7 mV), and at ss_hot_low runs at 7.95 MHz at VC = 3.0 V. At ff_wcs it fails: 8 MHz needs VC = 2.88 V, where the start runs away, and READY never rises. On the previous revision tune held no steady point at any crossing except the low range's VC = 3.0 V point at ss_bcs (3.52 MHz). The design review's "Crossings" table gives every figure.
+Each block's shortest bench and run8 ran once at the crossings outside CI on this revision (`signoff sim bench/crossings.toml BENCH`, development runs; run8 schematic with the allpass extracted, the block benches schematic), and tune on the previous revision only: ss at 100 C and 3.0 V with wcs passives (ss_hot_low), ff at 0 C and 3.6 V with bcs (ff_cold_high), ff at 100 C and 3.0 V with bcs (ff_hot_low), ss devices with bcs passives at 0 C and 3.0 V (ss_bcs) and ff devices with wcs passives at 100 C and 3.6 V (ff_wcs). stab peaks at 1.16 dB at ff_hot_low, over its 1 dB row. startup and the rectifier meet their rows at every crossing, and the open-loop I/Q phase stays within 1 degree of quadrature. run8 settles within 3 us, reaches READY within 5 us and keeps THD under 2% at four crossings, misses I at ss_bcs (443 mV), Q's mean at ss_hot_low (50.9 mV) and the amplitude after kick at ff_cold_high (600.7 mV), and at ss_hot_low runs at 7.95 MHz at VC = 3.0 V. At ff_wcs it fails: 8 MHz needs VC = 2.88 V, where the start runs away, and READY never rises. On the previous revision tune held no steady point at any crossing except the low range's VC = 3.0 V point at ss_bcs (3.52 MHz). The design review's "Crossings" table gives every figure.
 
 Open rows
 ---------

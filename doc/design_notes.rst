@@ -303,4 +303,4 @@ Four cuts have been built against the rows below. The first cut is this design's
 
 The PI servo and the release on the orbit hold Q's mean within 50 mV at 8 and 2 MHz, which closes settle_8mhz and amp_q_2mhz. The allpass still keeps X1's capacitive current in its Z copy in this revision, so Q runs above I at 8 MHz. The fourth cut's cancellation and sizes fix that on the allpass's own bench, but the amplitude loop's presets and the kick's release angle must be set again for them before the whole circuit keeps its met rows, and the starts at VC = 3.0 V still run away.
 
-With the start from power-down and the offset hold (section above), amp_q_8mhz (514, 509 and 535 mV), thd_2mhz (0.86%, 0.61% and 1.31%) and agc_overshoot (9.7%, 16.7% and 9.1%) are met at tt, ss_cold and ff_hot. thd_8mhz reads 1.28%, 1.19% and 2.03% at the pins (1.42% at the core at ff_hot), idd_active 1.304 mA with OUTQ at 1.07 V peak to peak, and allpass_amplitude 456, 474 and 442 mV once the servo holds I's mean within 10 mV of VCM (run8, active and ap8, development runs of this revision). No tune point is steady. At tt the two runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune now reads each point's run apart: a stopped run gives none of its point's figures, nor any figure taken over every point, and the other points' figures stand.
+With the start from power-down and the offset hold (section above), amp_q_8mhz (514, 509 and 535 mV), thd_2mhz (0.86%, 0.61% and 1.31%) and agc_overshoot (9.7%, 16.7% and 9.1%) are met at tt, ss_cold and ff_hot. thd_8mhz reads 1.28%, 1.19% and 2.03% at the pins (1.42% at the core at ff_hot), idd_active 1.304 mA with OUTQ at 1.07 V peak to peak, and allpass_amplitude 456, 474 and 442 mV once the servo holds I's mean within 10 mV of VCM (run8 and active, schematic with the allpass extracted, and ap8 on the extracted allpass, development runs of this revision). ap8 first let the offset hold follow Z1 during kick, while kick shorts Z1 to Q, so the hold took up the wrong current and I's mean sat 16 to 28 mV above VCM (406 to 444 mV); read at 1.6 to 2.6 us after a hold taken with Q at VCM, the servo had not yet settled and I's mean sat 24 to 29 mV low (462 to 494 mV). The hold now follows kick with Q at VCM, as in the bias wait, and ap8 reads 5.6 to 6.6 us after the start. No tune point is steady. At tt the two runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune now reads each point's run apart: a stopped run gives none of its point's figures, nor any figure taken over every point, and the other points' figures stand.
