@@ -21,22 +21,17 @@ set decks {}
 foreach {figure range vc timing} $points {
     lappend decks [bench::fixed_vc_deck $figure $vc $range $timing]
 }
-# a point whose run stops gives none of its figures, nor any figure taken over every point
-set stopped {}
-foreach {figure range vc timing} $points {status text} [bench::ngspice_each {*}$decks] {
-    if {$status ne "ok"} {
-        puts stderr "no $figure: $text"
-        lappend stopped $figure
-    }
-}
+set results [bench::ngspice_each {*}$decks]
 
 set amplitudes {}
 set overshoots {}
 set after_kick {}
 set excursions {}
-foreach {figure range vc timing} $points {
+# a point whose run stops gives none of its figures, nor any figure taken over every point
+foreach {figure range vc timing} $points {status text} $results {
     set point_name [string map {_mhz ""} $figure]
-    if {$figure in $stopped} {
+    if {$status ne "ok"} {
+        puts stderr "no $figure: $text"
         continue
     }
     if {[catch {bench::fixed_vc_result $figure $timing} point]} {
