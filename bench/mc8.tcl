@@ -1,7 +1,12 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
-# vc at the typical corner's 8 MHz setting, as run8's search finds it on the nominal circuit
-set vc 2.352
+# vc at each corner's 8 MHz setting, as run8's search finds it on the nominal circuit
+set settings {tt 2.352 ss_cold 2.477 ff_hot 2.380}
+if {![dict exists $settings $::env(SIGNOFF_CORNER)]} {
+    puts stderr "mc8: no 8 MHz setting for corner $::env(SIGNOFF_CORNER)"
+    exit 1
+}
+set vc [dict get $settings $::env(SIGNOFF_CORNER)]
 set frequency 8e6
 set timing {enable 0.2e-6 stop 6.2e-6 window 1.2e-6 tstep 1n}
 
@@ -24,6 +29,7 @@ if {[catch {bench::fixed_vc_result mc8 $timing} point]} {
         ready [bench::logic_rise $wave v(ready) $enable]]
 } else {
     bench::figure freq_mhz [expr {[dict get $point frequency] / 1e6}]
+    set frequency [dict get $point frequency]
 }
 
 bench::figure amp_min_mv [expr {[dict get $point amp_min] * 1e3}]
@@ -37,4 +43,13 @@ foreach {key label} {q_excursion q_excursion_mv amp_after_kick amp_after_kick_mv
     if {[dict exists $point $key]} {
         bench::figure $label [expr {[dict get $point $key] * 1e3}]
     }
+}
+
+# settling from enable as run8 reads it, against the last eight periods before its vref step
+dict with timing {}
+set wave [bench::slice [measure::read_wave [file join $bench::dir mc8.txt]] $enable [expr {$enable + 5.2e-6}]]
+set t [measure::column $wave time]
+bench::try_figure settle_us {
+    expr {max([measure::settling $t [measure::column $wave v(outi)] $frequency $enable],
+        [measure::settling $t [measure::column $wave v(outq)] $frequency $enable]) * 1e6}
 }

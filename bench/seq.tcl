@@ -66,3 +66,32 @@ foreach {name gain} {running 1 dead 0} {
     incr failures $count
 }
 puts "failures = $failures"
+
+# a second burst with en rising at several points of a clk period, on the rtl and on the routed
+# netlist with the kit's cell models, whose specify blocks iverilog cannot read
+set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+set designs [dict create rtl [list [file join $root rtl qosc_seq.sv]] \
+    gates [list [file join $root flow qosc_seq_routed.v] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]]
+dict for {name sources} $designs {
+    set vvp [file join $dir seq_burst_$name.vvp]
+    if {[catch {exec iverilog -g2012 -gno-specify -s seq_burst_tb -o $vvp {*}$sources [file join $root bench seq_burst_tb.sv] 2>@1} message]} {
+        puts stderr "the $name burst bench did not compile:\n$message"
+        exit 1
+    }
+    set errors 0
+    foreach phase {1 7 15 19 27} {
+        set log [exec vvp -n $vvp +phase=$phase 2>@1]
+        set channel [open [file join $dir seq_burst_${name}_$phase.log] w]
+        puts $channel $log
+        close $channel
+        if {![regexp -line {^seq_burst: phase \S+ ns, (\d+) errors$} $log -> count]} {
+            puts stderr "the $name burst bench printed no count of errors at phase $phase"
+            exit 1
+        }
+        foreach line [lsearch -all -inline -glob [split $log \n] {seq_burst: burst*}] {
+            puts stderr "$name, en $phase ns into the clk period: [string range $line 11 end]"
+        }
+        incr errors $count
+    }
+    puts "${name}_kick_errors = $errors"
+}

@@ -42,15 +42,16 @@ proc bench::setup {} {
     file copy -force $vvp [file join $dir qosc_seq.vvp]
 }
 
-# a deck with the corner, the cells and the levels above them
+# a deck with the corner, the cells and the levels above them, the sequencer co-simulated from
+# a compiled file in the run folder, its rtl unless named
 
-proc bench::deck {name title body} {
+proc bench::deck {name title body {sequencer qosc_seq.vvp}} {
     variable dir
     variable root
     set text "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     foreach level {integrator seq_cosim qosc} {
         set channel [open [file join $root ip $level.spice] r]
-        append text [string map [list {$ROOT/build/rtl/qosc_seq.vvp} ./qosc_seq.vvp] [read $channel]]
+        append text [string map [list {$ROOT/build/rtl/qosc_seq.vvp} ./$sequencer] [read $channel]]
         close $channel
     }
     append text $body
