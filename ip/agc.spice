@@ -26,13 +26,17 @@ xtrep2 reptap vlo vssa rhigh w=0.5u l=353.9u
 * 0.4 uS from the sum, sized at ff_hot, whose growth rate per volt of r2b's gate
 * is about half of tt's: the loop crosses near 0.35 MHz there and 0.65 MHz at tt.
 * The pair reads a tenth of the error, so each device is sized for under 1 mV of offset.
+* The mirror is short and degenerated: a long one put an 80 ns pole in the loop, which
+* then rang for microseconds after a release off balance.
 xm1 sa ibias vssa vssa sg13_hv_nmos w=0.8u l=2u           $ 2 uA, ten times the start's largest output
 xrs1 sa s1 vssa rppd w=0.5u l=290u                        $ 0.3 MOhm between the sources
 xrs2 sa s2 vssa rppd w=0.5u l=290u
 xm3 na reptap s1 vssa sg13_hv_nmos w=10u l=5u             $ 50 um2
 xm4 vg sumtap s2 vssa sg13_hv_nmos w=10u l=5u
-xm5 na na vdda vdda sg13_hv_pmos w=8u l=12u               $ long and wide, its mismatch counts tenfold
-xm6 vg na vdda vdda sg13_hv_pmos w=8u l=12u
+xm5 na na m5s vdda sg13_hv_pmos w=4u l=4u                 $ pole near 10 MHz
+xm6 vg na m6s vdda sg13_hv_pmos w=4u l=4u
+xrm5 vdda m5s vssa rppd w=0.5u l=385u                     $ 200 kOhm, 0.2 V, so the devices' own mismatch hardly counts
+xrm6 vdda m6s vssa rppd w=0.5u l=385u
 
 * loop filter, zero at 0.17 MHz and ripple pole at 2 MHz in the high range
 * both capacitors are four times larger in the low range, as c3 is
@@ -122,10 +126,10 @@ xwt3 wait enab wt1 vdda sg13_hv_pmos w=2u l=0.4u
 xwt4 wt1 done vdda vdda sg13_hv_pmos w=2u l=0.4u
 xm11 t1s pb vdda vdda sg13_hv_pmos w=12u l=1u             $ 20 uA tail
 xm12 t1s tails tp vdda sg13_hv_pmos w=4u l=0.45u           $ preset amplifiers draw current only before release
-xm15 ga gfb tp tp sg13_hv_pmos w=8u l=1u
-xm16 gb tap tp tp sg13_hv_pmos w=8u l=1u
-xm17 ga ga vssa vssa sg13_hv_nmos w=4u l=1u
-xm18 gb ga vssa vssa sg13_hv_nmos w=4u l=1u
+xm15 ga gfb tp tp sg13_hv_pmos w=16u l=2u               $ 32 um2, its offset reaches gout 3.3 times
+xm16 gb tap tp tp sg13_hv_pmos w=16u l=2u
+xm17 ga ga vssa vssa sg13_hv_nmos w=8u l=2u
+xm18 gb ga vssa vssa sg13_hv_nmos w=8u l=2u
 xm13 gb tails vssa vssa sg13_hv_nmos w=1u l=0.45u          $ holds the output device off after release
 xm14 t2s pb vdda vdda sg13_hv_pmos w=80u l=1u ng=4       $ 0.13 mA pull-up, charges the low range's 4.8 pF in the kick
 xm20 t2s tails gout vdda sg13_hv_pmos w=8u l=0.45u
