@@ -16,6 +16,14 @@ set_load 0.01 [all_outputs]
 # synchroniser and the clock-gate latch, which is open only while clk is low
 set_false_path -from [get_ports {en rst_n}]
 
+# clk reaches the clock-gate latch's input as well as its gate, to hold the input low during a high
+# phase until the latch has passed en. The latch is open only in the low phase, and the input does
+# not change at the rising edge with en high, so no path from clk to it is timed
+set_false_path -from [get_ports clk] -to [get_pins {clock_enable*/D}]
+
+# the latch's own output returns to its input only to hold it while it is closed
+set_false_path -through [get_pins {clock_enable*/Q}] -to [get_pins {clock_enable*/D}]
+
 # agood and qsign come from the analog comparators with no relation to clk, and each
 # enters through its own two-flop synchroniser
 set_false_path -from [get_ports {agood qsign}]

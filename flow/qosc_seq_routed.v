@@ -67,7 +67,7 @@ module qosc_seq (agood,
  wire _042_;
  wire _043_;
  wire _044_;
- wire _045_;
+ wire clknet_2_1__leaf_gated_clk;
  wire _046_;
  wire _047_;
  wire _048_;
@@ -83,6 +83,17 @@ module qosc_seq (agood,
  wire _058_;
  wire _059_;
  wire _060_;
+ wire _061_;
+ wire _062_;
+ wire _063_;
+ wire _064_;
+ wire _065_;
+ wire _066_;
+ wire _067_;
+ wire _068_;
+ wire _069_;
+ wire _070_;
+ wire admit;
  wire \agood_sync[0] ;
  wire \agood_sync[1] ;
  wire clock_enable;
@@ -113,250 +124,293 @@ module qosc_seq (agood,
  wire net;
  wire net1;
  wire net2;
- wire net12;
- wire net10;
- wire net11;
- wire clknet_2_2__leaf_gated_clk;
+ wire net17;
  wire clknet_0_gated_clk;
- wire clknet_2_1__leaf_gated_clk;
- wire clknet_2_0__leaf_gated_clk;
+ wire net18;
+ wire clknet_2_2__leaf_gated_clk;
  wire clknet_2_3__leaf_gated_clk;
+ wire net15;
+ wire net16;
+ wire clknet_2_0__leaf_gated_clk;
+ wire net19;
 
- sg13g2_and2_1 _062_ (.A(clk),
+ sg13g2_and2_1 _072_ (.A(clk),
     .B(en),
     .X(_000_));
- sg13g2_nor4_1 _063_ (.A(\elapsed[7] ),
+ sg13g2_and2_1 _073_ (.A(en),
+    .B(rst_n),
+    .X(reset_async_n));
+ sg13g2_a21o_1 _074_ (.A2(clock_enable),
+    .A1(en),
+    .B1(admit),
+    .X(_002_));
+ sg13g2_nor4_1 _075_ (.A(\elapsed[7] ),
     .B(\elapsed[6] ),
     .C(\elapsed[5] ),
     .D(\elapsed[8] ),
-    .Y(_030_));
- sg13g2_nor2_1 _064_ (.A(\elapsed[2] ),
+    .Y(_039_));
+ sg13g2_inv_1 _076_ (.Y(_040_),
+    .A(\elapsed[4] ));
+ sg13g2_nor3_1 _077_ (.A(\elapsed[2] ),
     .B(\elapsed[3] ),
-    .Y(_031_));
- sg13g2_and3_1 _065_ (.X(_001_),
-    .A(\elapsed[4] ),
-    .B(_030_),
-    .C(_031_));
- sg13g2_inv_1 _066_ (.Y(_032_),
-    .A(ready));
- sg13g2_nor3_1 _067_ (.A(\elapsed[3] ),
+    .C(_040_),
+    .Y(_041_));
+ sg13g2_and2_1 _078_ (.A(_039_),
+    .B(_041_),
+    .X(_001_));
+ sg13g2_nor3_1 _079_ (.A(\elapsed[3] ),
     .B(\elapsed[1] ),
     .C(\elapsed[0] ),
-    .Y(_033_));
- sg13g2_o21ai_1 _068_ (.B1(\elapsed[4] ),
-    .Y(_034_),
+    .Y(_042_));
+ sg13g2_o21ai_1 _080_ (.B1(\elapsed[4] ),
+    .Y(_043_),
     .A1(\elapsed[2] ),
     .A2(\elapsed[3] ));
- sg13g2_o21ai_1 _069_ (.B1(_030_),
-    .Y(_035_),
-    .A1(_033_),
-    .A2(_034_));
- sg13g2_inv_1 _070_ (.Y(_036_),
+ sg13g2_o21ai_1 _081_ (.B1(_039_),
+    .Y(_044_),
+    .A1(_042_),
+    .A2(_043_));
+ sg13g2_inv_1 _083_ (.Y(_046_),
+    .A(\agood_sync[1] ));
+ sg13g2_inv_1 _084_ (.Y(_047_),
     .A(\hold[4] ));
- sg13g2_inv_1 _071_ (.Y(_037_),
-    .A(\edges[1] ));
- sg13g2_nand4_1 _072_ (.B(\hold[0] ),
+ sg13g2_nand4_1 _085_ (.B(\hold[0] ),
     .C(\hold[2] ),
     .A(\hold[1] ),
-    .Y(_038_),
+    .Y(_048_),
     .D(\hold[3] ));
- sg13g2_nor4_1 _073_ (.A(\edges[0] ),
-    .B(_036_),
-    .C(_037_),
-    .D(_038_),
-    .Y(_039_));
- sg13g2_nand3_1 _074_ (.B(_035_),
-    .C(_039_),
-    .A(\agood_sync[1] ),
-    .Y(_040_));
- sg13g2_nand2_1 _075_ (.Y(ready_next),
-    .A(_032_),
-    .B(_040_));
- sg13g2_nand4_1 _076_ (.B(\elapsed[6] ),
+ sg13g2_nand2b_1 _086_ (.Y(_049_),
+    .B(\edges[1] ),
+    .A_N(\edges[0] ));
+ sg13g2_nor4_1 _087_ (.A(_046_),
+    .B(_047_),
+    .C(_048_),
+    .D(_049_),
+    .Y(_050_));
+ sg13g2_a21o_1 _088_ (.A2(_050_),
+    .A1(_044_),
+    .B1(ready),
+    .X(ready_next));
+ sg13g2_inv_1 _089_ (.Y(_051_),
+    .A(timeout));
+ sg13g2_and4_1 _090_ (.A(\elapsed[7] ),
+    .B(\elapsed[6] ),
     .C(\elapsed[4] ),
-    .A(\elapsed[7] ),
-    .Y(_041_),
-    .D(\elapsed[5] ));
- sg13g2_nand4_1 _077_ (.B(\elapsed[3] ),
-    .C(\elapsed[0] ),
-    .A(\elapsed[2] ),
-    .Y(_042_),
-    .D(\elapsed[8] ));
- sg13g2_or3_1 _078_ (.A(\elapsed[1] ),
-    .B(_041_),
-    .C(_042_),
-    .X(_043_));
- sg13g2_nor2_1 _079_ (.A(ready),
-    .B(_043_),
-    .Y(_044_));
- sg13g2_a21o_1 _080_ (.A2(_044_),
-    .A1(_040_),
-    .B1(timeout),
-    .X(_002_));
- sg13g2_and2_1 _081_ (.A(clk),
+    .D(\elapsed[5] ),
+    .X(_052_));
+ sg13g2_and2_1 _091_ (.A(\elapsed[2] ),
+    .B(\elapsed[3] ),
+    .X(_053_));
+ sg13g2_nor2b_1 _092_ (.A(\elapsed[1] ),
+    .B_N(\elapsed[8] ),
+    .Y(_054_));
+ sg13g2_nor2b_1 _093_ (.A(ready),
+    .B_N(\elapsed[0] ),
+    .Y(_055_));
+ sg13g2_nand4_1 _094_ (.B(_053_),
+    .C(_054_),
+    .A(_052_),
+    .Y(_056_),
+    .D(_055_));
+ sg13g2_nand2b_1 _095_ (.Y(_057_),
+    .B(\agood_sync[1] ),
+    .A_N(timeout));
+ sg13g2_nor4_1 _096_ (.A(_047_),
+    .B(_048_),
+    .C(_049_),
+    .D(_057_),
+    .Y(_058_));
+ sg13g2_a22oi_1 _097_ (.Y(_003_),
+    .B1(_058_),
+    .B2(_044_),
+    .A2(_056_),
+    .A1(_051_));
+ sg13g2_and2_1 _098_ (.A(clk),
     .B(clock_enable),
     .X(gated_clk));
- sg13g2_and2_1 _082_ (.A(en),
-    .B(rst_n),
-    .X(reset_async_n));
- sg13g2_nand2_1 _083_ (.Y(_045_),
-    .A(\agood_sync[1] ),
-    .B(_035_));
- sg13g2_o21ai_1 _084_ (.B1(\hold[0] ),
-    .Y(_046_),
-    .A1(_036_),
-    .A2(_038_));
- sg13g2_xor2_1 _085_ (.B(_046_),
-    .A(\hold[1] ),
-    .X(_047_));
- sg13g2_nor2_1 _086_ (.A(_045_),
-    .B(_047_),
-    .Y(_003_));
- sg13g2_nor2b_1 _087_ (.A(_045_),
-    .B_N(_046_),
-    .Y(_004_));
- sg13g2_nand2b_1 _088_ (.Y(_048_),
-    .B(\qsign_sync[1] ),
-    .A_N(\qsign_sync[2] ));
- sg13g2_nor3_1 _089_ (.A(\edges[0] ),
+ sg13g2_nor2_1 _099_ (.A(\edges[0] ),
     .B(\edges[1] ),
-    .C(_048_),
-    .Y(_049_));
- sg13g2_a21oi_1 _090_ (.A1(\edges[0] ),
-    .A2(_048_),
-    .Y(_050_),
-    .B1(_049_));
- sg13g2_nor2_1 _091_ (.A(_045_),
-    .B(_050_),
-    .Y(_005_));
- sg13g2_nor2b_2 _092_ (.A(ready),
-    .B_N(\elapsed[0] ),
-    .Y(_051_));
- sg13g2_and4_2 _093_ (.A(\elapsed[2] ),
-    .B(\elapsed[3] ),
+    .Y(_059_));
+ sg13g2_nor2b_1 _100_ (.A(\qsign_sync[2] ),
+    .B_N(\qsign_sync[1] ),
+    .Y(_060_));
+ sg13g2_mux2_1 _101_ (.A0(\edges[0] ),
+    .A1(_059_),
+    .S(_060_),
+    .X(_061_));
+ sg13g2_and3_1 _102_ (.X(_004_),
+    .A(net19),
+    .B(net15),
+    .C(_061_));
+ sg13g2_inv_1 _103_ (.Y(_062_),
+    .A(\elapsed[6] ));
+ sg13g2_nand2_1 _104_ (.Y(_063_),
+    .A(\elapsed[4] ),
+    .B(\elapsed[5] ));
+ sg13g2_nand2_1 _105_ (.Y(_064_),
+    .A(\elapsed[2] ),
+    .B(\elapsed[3] ));
+ sg13g2_nand3b_1 _106_ (.B(\elapsed[0] ),
     .C(\elapsed[1] ),
-    .D(_051_),
-    .X(_052_));
- sg13g2_nand4_1 _094_ (.B(\elapsed[4] ),
-    .C(\elapsed[5] ),
-    .A(\elapsed[6] ),
-    .Y(_053_),
-    .D(_052_));
- sg13g2_xnor2_1 _095_ (.Y(_006_),
+    .Y(_065_),
+    .A_N(ready));
+ sg13g2_nor4_1 _107_ (.A(_062_),
+    .B(_063_),
+    .C(_064_),
+    .D(_065_),
+    .Y(_066_));
+ sg13g2_xor2_1 _108_ (.B(_066_),
     .A(\elapsed[7] ),
-    .B(_053_));
- sg13g2_nand3_1 _096_ (.B(\elapsed[5] ),
-    .C(_052_),
-    .A(\elapsed[4] ),
-    .Y(_054_));
- sg13g2_xnor2_1 _097_ (.Y(_007_),
-    .A(\elapsed[6] ),
-    .B(_054_));
- sg13g2_nand2_1 _098_ (.Y(_055_),
-    .A(\elapsed[4] ),
-    .B(_052_));
- sg13g2_xnor2_1 _099_ (.Y(_008_),
+    .X(_005_));
+ sg13g2_nor3_1 _109_ (.A(_063_),
+    .B(_064_),
+    .C(_065_),
+    .Y(_067_));
+ sg13g2_xnor2_1 _110_ (.Y(_006_),
+    .A(_062_),
+    .B(_067_));
+ sg13g2_nor3_1 _111_ (.A(_040_),
+    .B(_064_),
+    .C(_065_),
+    .Y(_068_));
+ sg13g2_xor2_1 _112_ (.B(_068_),
     .A(\elapsed[5] ),
-    .B(_055_));
- sg13g2_a21oi_1 _100_ (.A1(_036_),
-    .A2(_038_),
-    .Y(_009_),
-    .B1(_045_));
- sg13g2_inv_1 _101_ (.Y(_056_),
-    .A(\edges[0] ));
- sg13g2_nor2_1 _102_ (.A(_056_),
-    .B(_048_),
-    .Y(_057_));
- sg13g2_xnor2_1 _103_ (.Y(_058_),
+    .X(_007_));
+ sg13g2_nor2_1 _113_ (.A(_064_),
+    .B(_065_),
+    .Y(_069_));
+ sg13g2_xnor2_1 _114_ (.Y(_008_),
+    .A(_040_),
+    .B(_069_));
+ sg13g2_nand3_1 _115_ (.B(\elapsed[1] ),
+    .C(_055_),
+    .A(\elapsed[2] ),
+    .Y(_070_));
+ sg13g2_xnor2_1 _116_ (.Y(_009_),
+    .A(\elapsed[3] ),
+    .B(_070_));
+ sg13g2_xnor2_1 _117_ (.Y(_010_),
+    .A(\elapsed[2] ),
+    .B(_065_));
+ sg13g2_nand2_1 _118_ (.Y(_021_),
+    .A(_047_),
+    .B(_048_));
+ sg13g2_and3_1 _119_ (.X(_011_),
+    .A(net19),
+    .B(net15),
+    .C(_021_));
+ sg13g2_nand3b_1 _120_ (.B(\qsign_sync[1] ),
+    .C(\edges[0] ),
+    .Y(_022_),
+    .A_N(\qsign_sync[2] ));
+ sg13g2_xnor2_1 _121_ (.Y(_023_),
     .A(\edges[1] ),
-    .B(_057_));
- sg13g2_nor2_1 _104_ (.A(_045_),
-    .B(_058_),
-    .Y(_010_));
- sg13g2_nand2b_1 _105_ (.Y(_059_),
+    .B(_022_));
+ sg13g2_and3_1 _122_ (.X(_012_),
+    .A(net19),
+    .B(net15),
+    .C(_023_));
+ sg13g2_and4_1 _123_ (.A(\elapsed[1] ),
     .B(_052_),
-    .A_N(_041_));
- sg13g2_xnor2_1 _106_ (.Y(_011_),
+    .C(_053_),
+    .D(_055_),
+    .X(_024_));
+ sg13g2_xor2_1 _124_ (.B(_024_),
     .A(\elapsed[8] ),
-    .B(_059_));
- sg13g2_mux2_1 _107_ (.A0(range),
+    .X(_013_));
+ sg13g2_mux2_1 _125_ (.A0(range),
     .A1(range_q),
     .S(ana_en),
-    .X(_012_));
- sg13g2_xor2_1 _108_ (.B(_052_),
-    .A(\elapsed[4] ),
-    .X(_013_));
- sg13g2_nand3_1 _109_ (.B(\elapsed[1] ),
-    .C(_051_),
-    .A(\elapsed[2] ),
-    .Y(_060_));
- sg13g2_xnor2_1 _110_ (.Y(_014_),
-    .A(\elapsed[3] ),
-    .B(_060_));
- sg13g2_nand2_1 _111_ (.Y(_020_),
-    .A(\elapsed[1] ),
-    .B(_051_));
- sg13g2_xnor2_1 _112_ (.Y(_015_),
-    .A(\elapsed[2] ),
-    .B(_020_));
- sg13g2_nand2_1 _113_ (.Y(_021_),
-    .A(_043_),
-    .B(_051_));
- sg13g2_nand2b_1 _114_ (.Y(_022_),
-    .B(\elapsed[1] ),
-    .A_N(_051_));
- sg13g2_o21ai_1 _115_ (.B1(_022_),
-    .Y(_016_),
-    .A1(\elapsed[1] ),
-    .A2(_021_));
- sg13g2_nor2_1 _116_ (.A(\elapsed[0] ),
-    .B(_032_),
-    .Y(_023_));
- sg13g2_a21oi_1 _117_ (.A1(_043_),
-    .A2(_051_),
-    .Y(_017_),
-    .B1(_023_));
- sg13g2_and3_1 _118_ (.X(_024_),
-    .A(\hold[1] ),
-    .B(\hold[0] ),
-    .C(\hold[2] ));
- sg13g2_nand3_1 _119_ (.B(_036_),
-    .C(_024_),
-    .A(\hold[3] ),
+    .X(_014_));
+ sg13g2_nand3_1 _126_ (.B(_053_),
+    .C(_054_),
+    .A(_052_),
     .Y(_025_));
- sg13g2_o21ai_1 _120_ (.B1(_025_),
-    .Y(_026_),
-    .A1(\hold[3] ),
-    .A2(_024_));
- sg13g2_nor2_1 _121_ (.A(_045_),
+ sg13g2_nand2b_1 _127_ (.Y(_026_),
+    .B(\elapsed[0] ),
+    .A_N(ready));
+ sg13g2_nor2_1 _128_ (.A(\elapsed[1] ),
     .B(_026_),
-    .Y(_018_));
- sg13g2_nand2_1 _122_ (.Y(_027_),
-    .A(\hold[3] ),
-    .B(\hold[4] ));
- sg13g2_a21oi_1 _123_ (.A1(\hold[1] ),
-    .A2(\hold[0] ),
-    .Y(_028_),
-    .B1(\hold[2] ));
- sg13g2_a21oi_1 _124_ (.A1(_024_),
-    .A2(_027_),
-    .Y(_029_),
-    .B1(_028_));
- sg13g2_nor2b_1 _125_ (.A(_045_),
-    .B_N(_029_),
-    .Y(_019_));
+    .Y(_027_));
+ sg13g2_and2_1 _129_ (.A(\elapsed[1] ),
+    .B(_026_),
+    .X(_028_));
+ sg13g2_a21o_1 _130_ (.A2(_027_),
+    .A1(_025_),
+    .B1(_028_),
+    .X(_015_));
+ sg13g2_nor2b_1 _131_ (.A(\elapsed[0] ),
+    .B_N(ready),
+    .Y(_029_));
+ sg13g2_a21oi_1 _132_ (.A1(_025_),
+    .A2(_055_),
+    .Y(_016_),
+    .B1(_029_));
+ sg13g2_nand2b_1 _133_ (.Y(_030_),
+    .B(\hold[3] ),
+    .A_N(\hold[4] ));
+ sg13g2_nand3_1 _134_ (.B(\hold[0] ),
+    .C(\hold[2] ),
+    .A(\hold[1] ),
+    .Y(_031_));
+ sg13g2_mux2_2 _135_ (.A0(_030_),
+    .A1(\hold[3] ),
+    .S(_031_),
+    .X(_032_));
+ sg13g2_and3_1 _136_ (.X(_017_),
+    .A(net19),
+    .B(net15),
+    .C(_032_));
+ sg13g2_a21o_1 _137_ (.A2(\hold[4] ),
+    .A1(\hold[3] ),
+    .B1(_031_),
+    .X(_033_));
+ sg13g2_and2_1 _138_ (.A(\hold[1] ),
+    .B(\hold[0] ),
+    .X(_034_));
+ sg13g2_or2_1 _139_ (.X(_035_),
+    .B(_034_),
+    .A(\hold[2] ));
+ sg13g2_and4_1 _140_ (.A(net19),
+    .B(net15),
+    .C(_033_),
+    .D(_035_),
+    .X(_018_));
+ sg13g2_or2_1 _141_ (.X(_036_),
+    .B(\hold[0] ),
+    .A(\hold[1] ));
+ sg13g2_o21ai_1 _142_ (.B1(_034_),
+    .Y(_037_),
+    .A1(_047_),
+    .A2(_048_));
+ sg13g2_and4_1 _143_ (.A(net19),
+    .B(net15),
+    .C(_036_),
+    .D(_037_),
+    .X(_019_));
+ sg13g2_o21ai_1 _144_ (.B1(\hold[0] ),
+    .Y(_038_),
+    .A1(_047_),
+    .A2(_048_));
+ sg13g2_and3_1 _145_ (.X(_020_),
+    .A(net19),
+    .B(net15),
+    .C(_038_));
+ sg13g2_nor2b_2 \admit_gate/_0_  (.A(clk),
+    .B_N(en),
+    .Y(admit));
  sg13g2_dfrbpq_1 \agood_sync[0]$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
     .D(agood),
     .Q(\agood_sync[0] ),
-    .CLK(clknet_2_0__leaf_gated_clk));
- sg13g2_dfrbpq_1 \agood_sync[1]$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
+    .CLK(clknet_2_2__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \agood_sync[1]$_DFF_PN0_  (.RESET_B(net18),
     .D(\agood_sync[0] ),
     .Q(\agood_sync[1] ),
-    .CLK(clknet_2_0__leaf_gated_clk));
- sg13g2_dfrbpq_1 \ana_en$_DFF_PN0_  (.RESET_B(net12),
+    .CLK(clknet_2_2__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \ana_en$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
     .D(net),
     .Q(ana_en),
-    .CLK(clknet_2_1__leaf_gated_clk));
+    .CLK(clknet_2_2__leaf_gated_clk));
  sg13g2_tiehi \ana_en$_DFF_PN0__1  (.L_HI(net));
  sg13g2_buf_4 clkbuf_0_gated_clk (.X(clknet_0_gated_clk),
     .A(gated_clk));
@@ -368,116 +422,120 @@ module qosc_seq (agood,
     .A(clknet_0_gated_clk));
  sg13g2_buf_4 clkbuf_2_3__f_gated_clk (.X(clknet_2_3__leaf_gated_clk),
     .A(clknet_0_gated_clk));
- sg13g2_dllrq_1 \clock_enable$_DLATCH_N_  (.D(en),
+ sg13g2_dllrq_1 \clock_enable$_DLATCH_N_  (.D(_002_),
     .GATE_N(_000_),
     .RESET_B(net1),
     .Q(clock_enable));
  sg13g2_tiehi \clock_enable$_DLATCH_N__2  (.L_HI(net1));
- sg13g2_dfrbpq_1 \edges[0]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_005_),
+ sg13g2_dfrbpq_1 \edges[0]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_004_),
     .Q(\edges[0] ),
     .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \edges[1]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_010_),
+ sg13g2_dfrbpq_1 \edges[1]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_012_),
     .Q(\edges[1] ),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[0]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_017_),
-    .Q(\elapsed[0] ),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[1]$_DFFE_PN0P_  (.RESET_B(net10),
+    .CLK(clknet_2_3__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[0]$_DFFE_PN0P_  (.RESET_B(net18),
     .D(_016_),
-    .Q(\elapsed[1] ),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[2]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_015_),
-    .Q(\elapsed[2] ),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[3]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_014_),
-    .Q(\elapsed[3] ),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[4]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_013_),
-    .Q(\elapsed[4] ),
-    .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[5]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_008_),
-    .Q(\elapsed[5] ),
-    .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[6]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_007_),
-    .Q(\elapsed[6] ),
-    .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[7]$_DFFE_PN0P_  (.RESET_B(net11),
-    .D(_006_),
-    .Q(\elapsed[7] ),
-    .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \elapsed[8]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_011_),
-    .Q(\elapsed[8] ),
-    .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \hold[0]$_DFFE_PN0P_  (.RESET_B(net12),
-    .D(_004_),
-    .Q(\hold[0] ),
+    .Q(\elapsed[0] ),
     .CLK(clknet_2_0__leaf_gated_clk));
- sg13g2_dfrbpq_1 \hold[1]$_DFFE_PN0P_  (.RESET_B(net12),
-    .D(_003_),
+ sg13g2_dfrbpq_1 \elapsed[1]$_DFFE_PN0P_  (.RESET_B(net18),
+    .D(_015_),
+    .Q(\elapsed[1] ),
+    .CLK(clknet_2_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[2]$_DFFE_PN0P_  (.RESET_B(net18),
+    .D(_010_),
+    .Q(\elapsed[2] ),
+    .CLK(clknet_2_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[3]$_DFFE_PN0P_  (.RESET_B(net18),
+    .D(_009_),
+    .Q(\elapsed[3] ),
+    .CLK(clknet_2_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[4]$_DFFE_PN0P_  (.RESET_B(net16),
+    .D(_008_),
+    .Q(\elapsed[4] ),
+    .CLK(clknet_2_1__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[5]$_DFFE_PN0P_  (.RESET_B(net16),
+    .D(_007_),
+    .Q(\elapsed[5] ),
+    .CLK(clknet_2_1__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[6]$_DFFE_PN0P_  (.RESET_B(net16),
+    .D(_006_),
+    .Q(\elapsed[6] ),
+    .CLK(clknet_2_1__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[7]$_DFFE_PN0P_  (.RESET_B(net16),
+    .D(_005_),
+    .Q(\elapsed[7] ),
+    .CLK(clknet_2_1__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \elapsed[8]$_DFFE_PN0P_  (.RESET_B(net18),
+    .D(_013_),
+    .Q(\elapsed[8] ),
+    .CLK(clknet_2_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \hold[0]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_020_),
+    .Q(\hold[0] ),
+    .CLK(clknet_2_1__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \hold[1]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_019_),
     .Q(\hold[1] ),
     .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \hold[2]$_DFFE_PN0P_  (.RESET_B(net12),
-    .D(_019_),
-    .Q(\hold[2] ),
-    .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \hold[3]$_DFFE_PN0P_  (.RESET_B(net11),
+ sg13g2_dfrbpq_1 \hold[2]$_DFFE_PN0P_  (.RESET_B(net17),
     .D(_018_),
+    .Q(\hold[2] ),
+    .CLK(clknet_2_3__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \hold[3]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_017_),
     .Q(\hold[3] ),
     .CLK(clknet_2_3__leaf_gated_clk));
- sg13g2_dfrbpq_1 \hold[4]$_DFFE_PN0P_  (.RESET_B(\reset_sync[1] ),
-    .D(_009_),
+ sg13g2_dfrbpq_1 \hold[4]$_DFFE_PN0P_  (.RESET_B(net17),
+    .D(_011_),
     .Q(\hold[4] ),
-    .CLK(clknet_2_0__leaf_gated_clk));
- sg13g2_dfrbpq_1 \kick$_DFF_PN0_  (.RESET_B(net10),
+    .CLK(clknet_2_3__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \kick$_DFF_PN0_  (.RESET_B(net16),
     .D(_001_),
     .Q(kick),
-    .CLK(clknet_2_2__leaf_gated_clk));
- sg13g2_buf_1 place11 (.A(\reset_sync[1] ),
-    .X(net10));
- sg13g2_buf_1 place12 (.A(\reset_sync[1] ),
-    .X(net11));
- sg13g2_buf_1 place13 (.A(\reset_sync[1] ),
-    .X(net12));
- sg13g2_dfrbpq_1 \qsign_sync[0]$_DFF_PN0_  (.RESET_B(net12),
+    .CLK(clknet_2_0__leaf_gated_clk));
+ sg13g2_buf_1 place16 (.A(_044_),
+    .X(net15));
+ sg13g2_buf_1 place17 (.A(net17),
+    .X(net16));
+ sg13g2_buf_1 place18 (.A(\reset_sync[1] ),
+    .X(net17));
+ sg13g2_buf_1 place19 (.A(\reset_sync[1] ),
+    .X(net18));
+ sg13g2_buf_1 place20 (.A(\agood_sync[1] ),
+    .X(net19));
+ sg13g2_dfrbpq_1 \qsign_sync[0]$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
     .D(qsign),
     .Q(\qsign_sync[0] ),
-    .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \qsign_sync[1]$_DFF_PN0_  (.RESET_B(net12),
+    .CLK(clknet_2_2__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \qsign_sync[1]$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
     .D(\qsign_sync[0] ),
     .Q(\qsign_sync[1] ),
-    .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \qsign_sync[2]$_DFF_PN0_  (.RESET_B(net11),
+    .CLK(clknet_2_3__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \qsign_sync[2]$_DFF_PN0_  (.RESET_B(\reset_sync[1] ),
     .D(\qsign_sync[1] ),
     .Q(\qsign_sync[2] ),
-    .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \range_q$_DFFE_PN0N_  (.RESET_B(net12),
-    .D(_012_),
+    .CLK(clknet_2_3__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \range_q$_DFFE_PN0N_  (.RESET_B(\reset_sync[1] ),
+    .D(_014_),
     .Q(range_q),
-    .CLK(clknet_2_1__leaf_gated_clk));
- sg13g2_dfrbpq_1 \ready$_DFF_PN0_  (.RESET_B(net10),
+    .CLK(clknet_2_2__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \ready$_DFF_PN0_  (.RESET_B(net16),
     .D(ready_next),
     .Q(ready),
-    .CLK(clknet_2_2__leaf_gated_clk));
+    .CLK(clknet_2_0__leaf_gated_clk));
  sg13g2_dfrbpq_1 \reset_sync[0]$_DFF_PN0_  (.RESET_B(reset_async_n),
     .D(net2),
     .Q(\reset_sync[0] ),
-    .CLK(clknet_2_0__leaf_gated_clk));
+    .CLK(clknet_2_2__leaf_gated_clk));
  sg13g2_tiehi \reset_sync[0]$_DFF_PN0__3  (.L_HI(net2));
  sg13g2_dfrbpq_1 \reset_sync[1]$_DFF_PN0_  (.RESET_B(reset_async_n),
     .D(\reset_sync[0] ),
     .Q(\reset_sync[1] ),
-    .CLK(clknet_2_0__leaf_gated_clk));
- sg13g2_dfrbpq_1 \timeout$_DFF_PN0_  (.RESET_B(net10),
-    .D(_002_),
+    .CLK(clknet_2_2__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \timeout$_DFF_PN0_  (.RESET_B(net16),
+    .D(_003_),
     .Q(timeout),
-    .CLK(clknet_2_0__leaf_gated_clk));
+    .CLK(clknet_2_1__leaf_gated_clk));
 endmodule

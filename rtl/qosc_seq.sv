@@ -22,14 +22,20 @@ module qosc_seq (
 
     // clock gate: with en high the latch is open only while clk is low, so no pulse is shortened.
     // with en low it stays open, so a running clock does not toggle the latch while powered down.
-    // a runt pulse when en rises during a high clock reaches only the reset synchroniser, since
-    // every other flop is still held in reset
+    // its input holds low while clk is high until the latch has passed en, so en rising during a
+    // high clock, which closes the latch as en reaches its input, cannot pass a runt pulse
     logic clock_enable;
     logic gated_clk;
 
+    // en and a low clk, kept in a module of its own so that synthesis cannot fold clk into a gate
+    // that toggles while en is low
+    logic admit;
+
+    qosc_seq_admit admit_gate (.clk, .en, .admit);
+
     always_latch begin
         if (!(clk && en))
-            clock_enable = en;
+            clock_enable = admit || (en && clock_enable);
     end
 
     assign gated_clk = clk & clock_enable;
@@ -133,5 +139,16 @@ module qosc_seq (
             timeout <= timeout || (elapsed_full && !ready_next);
         end
     end
+
+endmodule
+
+(* keep_hierarchy *)
+module qosc_seq_admit (
+    input  logic clk,
+    input  logic en,
+    output logic admit
+);
+
+    assign admit = en && !clk;
 
 endmodule
