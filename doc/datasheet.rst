@@ -94,7 +94,7 @@ Operating conditions
 Operation
 ---------
 
-EN high starts the sequencer's clock. It sets ana_en and latches RANGE, waits 16 cycles for the bias, and holds kick for 4 cycles. From ana_en on, the presets run: Q is held on its preset through Z2, R2 is held off, R1 runs so that Y1 and X1 settle on VCM, the amplitude filter is preset, and the servo is held cleared. Through the bias wait the range units of the allpass are held off and Z1 drives the servo's offset hold, which settles Z1 where the hold's current cancels the DC current of the Z copies. Kick then holds R1's gate low, shorts C1 and C2 for about 60 ns, and drives Z1 to VCM + VREF cos(phi) while Q stays at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. At release R2 comes on at the filter's preset, the servo starts from zero with the hold keeping its current, and the presets let go. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down. While powered down Q, I, Z1, Z2 and the servo's preset nodes are held at VSSA, so a start does not depend on how long the macro has been off. EN or RST_N must be low while VDDA and VDDD come up.
+EN high starts the sequencer's clock at the next low phase of CLK, wherever in a period EN rises. The sequencer sets ana_en and latches RANGE, waits 16 cycles for the bias, and holds kick for 4 cycles from the 19th rising edge of CLK after EN. From ana_en on, the presets run: Q is held on its preset through Z2, R2 is held off, R1 runs so that Y1 and X1 settle on VCM, the amplitude filter is preset, and the servo is held cleared. Through the bias wait the range units of the allpass are held off and Z1 drives the servo's offset hold, which settles Z1 where the hold's current cancels the DC current of the Z copies. Kick then holds R1's gate low, shorts C1 and C2 for about 60 ns, and drives Z1 to VCM + VREF cos(phi) while Q stays at VCM + VREF sin(phi), so the loop is released on its final circle with C1 uncharged. At release R2 comes on at the filter's preset, the servo starts from zero with the hold keeping its current, and the presets let go. The amplitude loop then brings the rectified sum of I and Q to the 4/pi replica of VREF, and the PI servo holds Q's mean on VCM. READY rises once AGOOD has held for 32 cycles with at least two rising edges of QSIGN, and TIMEOUT rises if READY has not come 512 cycles after EN. EN low or RST_N low resets every flop, stops the clock through its gate and powers the analog down, and a clock that stops before EN falls still powers it down. While powered down Q, I, Z1, Z2 and the servo's preset nodes are held at VSSA, so a start does not depend on how long the macro has been off. EN or RST_N must be low while VDDA and VDDD come up.
 
 Results
 -------
@@ -268,6 +268,20 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - 
      - mc8
      - schematic, allpass extracted
+   * - settling from EN over the mismatch samples, 8 MHz, 8 samples at tt and 3 at each other corner (mc8_settle, mc8_settle_ss_cold, mc8_settle_ff_hot)
+     - at most 3 us
+     - 0.89 to 2.30 us
+     - 1.12 to 2.12 us
+     - 1.25 to 2.75 us
+     - mc8
+     - schematic, allpass extracted
+   * - EN to READY and settling on a second burst, EN 7 ns into a high CLK phase (second_gates_ready, second_gates_settle)
+     - at most 5 us and 3 us
+     - 
+     - 
+     - 4.39 us and 2.50 us
+     - second_gates
+     - schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models
    * - largest amplitude after kick and Q's mean at the tune points (tune_kick_amplitude, tune_q_mean)
      - at most 600 mV and 50 mV
      - no figure, missed
@@ -387,6 +401,13 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - 
      - seq
      - RTL
+   * - kick on the 19th rising CLK edge after EN for 4 cycles, second burst with EN 1 to 27 ns into a CLK period, misses (seq_kick_rtl, seq_kick_gates)
+     - 0
+     - 0 and 0
+     - 
+     - 
+     - seq
+     - RTL, and routed netlist on the kit's zero-delay cell models
    * - route violations (flow_violations)
      - 0
      - 0

@@ -247,6 +247,30 @@ At the ff_wcs crossing (ff devices, wcs passives, 100 C, 3.6 V, no mismatch) run
 
 Near VC = 3.0 V a tenth of a volt on R2b's gate swings the envelope from decay to fast growth, and the amplitude loop cannot follow, so the preset alone cannot place the start. The ff_wcs rows stay open with the tuning rows, and this revision keeps its own preset.
 
+Amplitude loop after a release off balance
+------------------------------------------
+Over the kit's mismatch the amplitude loop rang after release. Read as run8 reads it, mc8's settling ran from 0.95 us to 3.50 us at tt, and in sample 8 the envelope of OUTQ went from 615 mV to 443 mV and back to 515 mV with a period near 3 us (signoff sim mc8, 8 samples, tt, development runs, schematic with the allpass extracted). Two causes were found.
+
+- R2b's gate is released at the filter's preset, 3.41 VCM - 0.15 VC. The preset carries 3.4 times VCM's own mismatch and 3.3 times its amplifier's offset, while the balance moves by about 20 mV a sigma with no tie to VCM. Over the 8 tt samples the release lay from 40 mV under to 95 mV over the balance (sample 5: VCM 11.7 mV high, amplifier offset 12.4 mV).
+- The loop had too little phase margin for such a start. Driven with a step of the sum, the error OTA alone reached its new current with an 80 ns time constant, from its 8/12 um PMOS mirror, and that pole and the ripple pole (0.11 us with the wiring) took about 30 degrees at the loop's crossing near 0.45 MHz (the agc with the sum stepped, its output held, tt, development runs).
+
+Attempts on tt sample 8 (release 40 mV over the balance), each keeping the number of devices so that the run keeps its draw of the mismatch (whole circuit, 6.2 us, development runs):
+
+- Twice the integrating capacitor (2.4 pF) settled in 2.25 us, but sample 5 then kept a slow tail at 565 mV 5.5 us after EN, and mc8's largest amplitude rose to 572.5 mV against its 550 mV row.
+- Twice the OTA's degeneration gave 2.87 us, half of it 4.00 us, half the ripple capacitor 3.12 us, and 1.5 times the zero resistor with twice the integrating capacitor 2.25 us, with the same ringing.
+- The preset amplifier at four times its gate area (16/2 um pair, 8/2 um mirror) gave 3.31 us, and with an 8/6 um OTA mirror 2.12 us.
+
+The preset amplifier keeps the larger devices, and the OTA's mirror is 4/4 um on 200 kOhm rppd source resistors, whose pole lies near 10 MHz and whose own mismatch counts for less than the long mirror's did. A release 60 mV over the balance now overshoots once and settles without ringing. mc8 reads 0.89 to 2.30 us at tt over 8 samples, and 1.12 to 2.12 us at ss_cold and 1.25 to 2.75 us at ff_hot over 3 (development runs). At ff_hot sample 1 the release lay 140 mV under the balance and the envelope fell to 300 mV before it recovered. These samples are drawn on this netlist, so they are not the samples of the failing runs above.
+
+Sequencer's clock gate on a second burst
+----------------------------------------
+The clock-gate latch was open whenever CLK and EN were not both high and took EN itself as its input. With EN rising during a high phase of CLK, EN reached the latch's input as the latch closed, and in the routed cells the input won: the latch passed EN at once, and the rest of the high phase reached the reset synchroniser as its clear let go, 0.29 ns before the edge at ff_hot (the sequencer's cells alone in ngspice, development runs). On the routed netlist with the kit's zero-delay cell models, kick then came on the 18th rising edge of CLK after EN instead of the 19th for EN 1 to 19 ns into the high phase (seq). In the whole circuit with that netlist co-simulated, the second burst's kick came 714 ns after EN instead of 754 ns, and READY (4.35 us) and settling (2.37 us) still met their rows at ff_hot (second_gates). A transistor-level run of the whole circuit with the routed cells stopped with "timestep too small" at 3.85 us after 69 minutes (reltol 1e-4) and at 0.87 us with KLU at reltol 1e-3, so a runt kick or a lost READY in that case was neither seen nor ruled out at transistor level.
+
+The latch's input is now (EN and not CLK) or (EN and the latch's own output). Through a high phase it stays low until the latch has passed EN, so a rising EN waits for the next low phase, and with EN high and the latch closed it does not change at the rising edge. The flow leaves the paths from CLK and from the latch's output to its input untimed. The same bench then puts kick on the 19th edge for 4 cycles at every phase. The routed cells alone in ngspice, with EN 7 ns into a high phase at ff_hot and at tt, pass EN at the next fall of CLK, 13 ns later, with no runt, and kick rises 753 ns after EN, on the 19th edge. The worst setup slack at the slow corner is 19.5 ns and the worst hold slack at the fast corner 0.114 ns (make flow, development run). These were met on the way:
+
+- A standard clock gate, whose latch is open only while CLK is low, also removes the race, but toggles the latch while powered down, which had cost 1.1 uA at ff_hot.
+- Written as EN and (not CLK or the latch's output), the input was built from a NAND of CLK and the output, which toggles with a running clock while EN is low, and pd read 2.41 uA at ff_hot against its 2 uA row (1.75 uA with the clock stopped). The term EN and not CLK is now a module of its own that synthesis keeps, a NOR that EN holds low while powered down, and pd reads 1.76 uA at ff_hot (development run).
+
 Open rows and their attempts
 ----------------------------
 Four cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), the third cut is the previous revision, and this revision takes the fourth cut's servo, kick and amplitude loop but not its ICFOAs and frequency plan (sections above). Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.

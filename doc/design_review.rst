@@ -226,6 +226,16 @@ Faults found in the fourth cut's start
      - serious
      - Presets from enable, power-down clamps, 16-cycle bias wait.
      - run8 and run2 late and second starts, met.
+   * - 29
+     - Under mismatch R2b's gate is released up to 95 mV off its balance, and the amplitude loop rings for 3.5 us.
+     - serious
+     - Short degenerated OTA mirror, larger preset amplifier.
+     - mc8 settling at tt, ss_cold and ff_hot, met.
+   * - 30
+     - EN rising in a high CLK phase races the clock-gate latch, whose runt clocks the reset synchroniser as it is released; kick comes a cycle early.
+     - serious
+     - Latch input held low through a high phase.
+     - seq on the routed netlist, met.
 
 Runs outside CI
 ---------------
