@@ -99,9 +99,9 @@ EN high starts the sequencer's clock at the next low phase of CLK, wherever in a
 Results
 -------
 
-Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from the clean-clone sign-off of commit fce132e (`bash .ci/run`), and development runs of the same benches on the same netlists (`signoff sim signoff/qosc.toml BENCH`, `signoff sim signoff/allpass.toml BENCH`) gave the same figures except mc8's (443.7 to 547.9 mV there). The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
+Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from the clean-clone sign-off of commit 4f7402f (`bash .ci/run`), which ended in SIGNOFF FAIL for the macro on model_frequency and the planted fault that it guards, both now in the pending list. Development runs of the same benches (`signoff sim signoff/qosc.toml BENCH`) gave the same figures. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
-At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after their starts ran away (2.3 us into the high range's run, 4.6 us into the low range's), so tune gives no figure of those points at tt, nor any figure taken over every point. At ss_cold the low range's VC_lo point stops oscillating, so no figure over every point comes there either.
+No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequency row a figure. At ss_cold the low range's VC_lo point stops oscillating, so no figure taken over every point comes there.
 
 .. list-table::
    :header-rows: 1
@@ -116,154 +116,154 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - view
    * - EN to READY, 8 MHz (function, function_tt)
      - at most 5 us
-     - 3.20 us
+     - 3.12 us
      - 2.96 us
-     - 4.28 us
+     - 4.36 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz (settle_8mhz)
      - at most 3 us
      - 1.00 us
-     - 0.88 us
+     - 1.75 us
      - 2.40 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz, EN 20 us after the supplies, READY in parentheses (settle_8mhz_late)
      - at most 3 us
-     - 0.88 us (3.18 us)
-     - 2.00 us (2.94 us)
-     - 2.28 us (4.26 us)
+     - 0.88 us (3.10 us)
+     - 1.87 us (2.94 us)
+     - 2.40 us (4.34 us)
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz, EN again 1.5 us after a 4 us burst, READY in parentheses (settle_8mhz_second)
      - at most 3 us
      - 0.88 us (3.10 us)
-     - 1.87 us (2.90 us)
-     - 2.28 us (4.22 us)
+     - 1.75 us (2.90 us)
+     - 2.40 us (4.30 us)
      - run8
      - schematic, allpass extracted
    * - amplitude I, 8 MHz (amp_i_8mhz)
      - 450 to 550 mV
-     - 474 mV
-     - 494 mV
-     - 475 mV
+     - 470 mV
+     - 489 mV
+     - 473 mV
      - run8
      - schematic, allpass extracted
    * - amplitude Q, 8 MHz (amp_q_8mhz)
      - 450 to 550 mV
-     - 514 mV
-     - 509 mV
-     - 535 mV
+     - 511 mV
+     - 503 mV
+     - 533 mV
      - run8
      - schematic, allpass extracted
    * - I/Q phase error, 8 MHz (iq_phase_8mhz)
      - at most 3 deg
-     - 0.02 deg
+     - 0.01 deg
      - 0.98 deg
      - 0.05 deg
      - run8
      - schematic, allpass extracted
    * - THD at the pins, 8 MHz (thd_8mhz), core in parentheses
      - at most 2%
-     - 1.28% (1.28%)
-     - 1.19% (1.22%)
-     - 2.03% (1.42%), missed
+     - 1.29% (1.29%)
+     - 1.21% (1.25%)
+     - 1.96% (1.42%)
      - run8
      - schematic, allpass extracted
    * - AGC overshoot, 5% VREF step (agc_overshoot)
      - at most 25%
-     - 9.7%
-     - 16.7%
-     - 9.1%
+     - 10.5%
+     - 15.2%
+     - 6.8%
      - run8
      - schematic, allpass extracted
    * - frequency after the VC search (run8_frequency)
      - 7.84 to 8.16 MHz
+     - 7.98 MHz
      - 7.99 MHz
-     - 8.00 MHz
-     - 7.90 MHz
+     - 7.91 MHz
      - run8
      - schematic, allpass extracted
    * - settling, 2 MHz (settle_2mhz)
      - at most 10 us
      - 4.50 us
-     - 4.49 us
-     - 3.01 us
+     - 4.99 us
+     - 2.51 us
      - run2
      - schematic, allpass extracted
    * - settling, 2 MHz, EN 20 us after the supplies, READY in parentheses (settle_2mhz_late)
      - at most 10 us
-     - 4.50 us (6.62 us)
-     - 5.00 us (7.18 us)
-     - 3.01 us (4.30 us)
+     - 4.50 us (6.82 us)
+     - 5.00 us (3.10 us)
+     - 2.51 us (4.26 us)
      - run2
      - schematic, allpass extracted
    * - amplitude I, 2 MHz (amp_i_2mhz)
      - 450 to 550 mV
-     - 470 mV
-     - 470 mV
-     - 470 mV
+     - 467 mV
+     - 466 mV
+     - 467 mV
      - run2
      - schematic, allpass extracted
    * - amplitude Q, 2 MHz (amp_q_2mhz)
      - 450 to 550 mV
-     - 474 mV
-     - 474 mV
-     - 479 mV
+     - 471 mV
+     - 470 mV
+     - 476 mV
      - run2
      - schematic, allpass extracted
    * - THD at the pins, 2 MHz (thd_2mhz)
      - at most 2%
-     - 0.86%
-     - 0.61%
-     - 1.31%
+     - 0.87%
+     - 0.62%
+     - 1.29%
      - run2
      - schematic, allpass extracted
    * - frequency after the VC search (run2_frequency)
      - 1.96 to 2.04 MHz
      - 2.000 MHz
-     - 2.004 MHz
-     - 1.993 MHz
+     - 2.003 MHz
+     - 1.992 MHz
      - run2
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 8 MHz (kick_amplitude_8mhz)
      - at most 600 mV
-     - 523 mV
-     - 547 mV
-     - 538 mV
+     - 511 mV
+     - 549 mV
+     - 526 mV
      - run8
      - schematic, allpass extracted
    * - Q's mean from VCM, 8 MHz (q_mean_8mhz)
      - at most 50 mV
      - 11 mV
-     - 15 mV
+     - 16 mV
      - 10 mV
      - run8
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 2 MHz (kick_amplitude_2mhz)
      - at most 600 mV
-     - 473 mV
-     - 487 mV
-     - 474 mV
+     - 470 mV
+     - 502 mV
+     - 472 mV
      - run2
      - schematic, allpass extracted
    * - Q's mean from VCM, 2 MHz (q_mean_2mhz)
      - at most 50 mV
      - 9 mV
      - 11 mV
-     - 14 mV
+     - 15 mV
      - run2
      - schematic, allpass extracted
    * - EN to READY over 8 mismatch samples, 8 MHz (mc8_ready)
      - at most 5 us
-     - 2.64 to 4.00 us
+     - 2.64 to 4.48 us
      - 
      - 
      - mc8
      - schematic, allpass extracted
    * - amplitude of OUTI and OUTQ over 8 mismatch samples, 8 MHz (mc8_amplitude_min, mc8_amplitude_max)
      - 450 to 550 mV
-     - 444.2 to 547.7 mV, missed by sample 8's OUTI
+     - 447.6 to 544.7 mV, missed by samples 8 and 1 on OUTI
      - 
      - 
      - mc8
@@ -271,8 +271,8 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
    * - settling from EN over the mismatch samples, 8 MHz, 8 samples at tt and 3 at each other corner (mc8_settle, mc8_settle_ss_cold, mc8_settle_ff_hot)
      - at most 3 us
      - 0.89 to 2.30 us
-     - 1.12 to 2.12 us
-     - 1.25 to 2.75 us
+     - 1.08 to 2.16 us
+     - 1.25 to 2.74 us
      - mc8
      - schematic, allpass extracted
    * - EN to READY and settling on a second burst, EN 7 ns into a high CLK phase (second_gates_ready, second_gates_settle)
@@ -284,44 +284,44 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models
    * - largest amplitude after kick and Q's mean at the tune points (tune_kick_amplitude, tune_q_mean)
      - at most 600 mV and 50 mV
+     - 1309 mV and 298 mV, missed
      - no figure, missed
-     - no figure, missed
-     - 1665 mV and 342 mV, missed
+     - 1478 mV and 497 mV, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC_lo (tune_high_min_tt, tune_high_min)
      - at most 4 MHz (tt), 6 MHz
-     - 4.09 MHz on 544 to 726 mV, not steady, missed
-     - 3.59 MHz on 616 to 767 mV, not steady, missed
-     - 4.52 MHz on 551 to 715 mV, not steady, missed
+     - 4.05 MHz on 540 to 725 mV, not steady, missed
+     - 3.63 MHz on 612 to 767 mV, not steady, missed
+     - 4.49 MHz on 546 to 715 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC = 3.0 V (tune_high_max_tt, tune_high_max)
      - at least 12 MHz (tt), 10 MHz
-     - run stopped, missed
-     - 11.61 MHz on 256 to 609 mV, not steady, missed
-     - 11.82 MHz on 499 to 575 mV, not steady, missed
+     - 12.61 MHz on 436 to 553 mV, not steady, missed
+     - 11.60 MHz on 282 to 604 mV, not steady, missed
+     - 11.82 MHz on 485 to 550.3 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - low range at VC_lo (tune_low_min_tt, tune_low_min)
      - at most 1 MHz (tt), 1.5 MHz
-     - 0.68 MHz on 389 to 599 mV, not steady, missed
+     - 0.68 MHz on 375 to 599 mV, not steady, missed
      - oscillation dies, missed
-     - 0.79 MHz on 421 to 665 mV, not steady, missed
+     - 0.79 MHz on 410 to 657 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - low range at VC = 3.0 V (tune_low_max_tt, tune_low_max)
      - at least 3 MHz (tt), 2.5 MHz
-     - run stopped, missed
-     - 2.94 MHz on 409 to 523 mV, not steady, missed
-     - 3.04 MHz on 248 to 540 mV, not steady, missed
+     - 3.25 MHz on 423 to 536 mV, not steady, missed
+     - 2.92 MHz on 418 to 507 mV, not steady, missed
+     - 4.54 MHz on 280 to 536 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - amplitude in tune's windows (tune_amplitude_min, tune_amplitude_max)
      - 450 to 550 mV
+     - 375 to 725 mV, missed
      - no figure, missed
-     - no figure, missed
-     - 248 to 715 mV, missed
+     - 280 to 715 mV, missed
      - tune
      - schematic, allpass extracted
    * - AGC overshoot at the tune points (tune_agc_overshoot)
@@ -335,7 +335,7 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - at most 20 us
      - 14.1 us
      - no figure, missed
-     - 9.5 us
+     - 14.8 us
      - tune
      - schematic, allpass extracted
    * - I/Q phase sigma, open loop, 30 samples (iq_phase_sigma)
@@ -354,7 +354,7 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - schematic
    * - active current, VC = 3.0 V (idd_active)
      - at most 1.0 mA
-     - 1.304 mA, missed
+     - 1.319 mA, missed
      - 
      - 
      - active
@@ -363,7 +363,7 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - at most 2 uA
      - 
      - 
-     - 1.60 uA
+     - 1.76 uA
      - pd
      - schematic, allpass extracted, sequencer as routed cells
    * - ICFOA peaking on loop loads (icfoa_peaking)
@@ -382,9 +382,9 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - schematic
    * - model frequency against the transistors (model_frequency)
      - at most 3%
-     - 2.39%
-     - 2.13%
-     - 2.49%
+     - 3.76%, missed
+     - 3.75%, missed
+     - 2.54%
      - model
      - model against schematic, allpass extracted
    * - sequencer bench around the model, failures (seq_bench)
@@ -417,14 +417,14 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
      - routed standard cells
    * - setup slack, slow corner, 5% derate (flow_setup_slack)
      - at least 0
-     - 19.53 ns
+     - 19.51 ns
      - 
      - 
      - flow
      - routed standard cells
    * - hold slack, fast corner, 5% derate (flow_hold_slack)
      - at least 0
-     - 0.124 ns
+     - 0.114 ns
      - 
      - 
      - flow
@@ -439,8 +439,8 @@ At tt tune's two runs at VC = 3.0 V stopped with "timestep too small" after thei
    * - frequency pushing, VDDA 3.0 to 3.6 V, stretch (pushing)
      - at most 1 %/V
      - 0.88 %/V
-     - 0.98 %/V
-     - 0.92 %/V
+     - 0.99 %/V
+     - 0.89 %/V
      - push
      - schematic, allpass extracted
    * - allpass I, Q driven at 500 mV and 8 MHz (allpass_amplitude)
@@ -509,7 +509,7 @@ The whole-circuit benches also print how the loop leaves kick and how its charge
      - 401 mV
      - run2
 
-The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, development run of this revision, schematic with the allpass extracted). OUTQ swings 1.07 V peak to peak there. The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.29 uA to the level shifters.
+The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, clean-clone sign-off of commit 4f7402f, schematic with the allpass extracted). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
 
 .. list-table::
    :header-rows: 1
@@ -518,25 +518,25 @@ The active bench puts each block of the top netlist on its own VDDA branch (tt, 
      - measured
      - budget
    * - allpass (ICFOA+ with its W buffer)
-     - 379.9 uA
+     - 382.7 uA
      - 250 uA
    * - integrator (ICFOA- with its W buffer)
-     - 485.4 uA
+     - 495.1 uA
      - 300 uA
    * - pin buffers, OUTI and OUTQ
-     - 95.3 and 95.1 uA
+     - 97.4 and 97.2 uA
      - 160 uA
    * - rectifier and replica
-     - 68.3 uA
+     - 69.5 uA
      - 60 uA
    * - agc, agood and servo
-     - 14.0, 24.9 and 39.6 uA
+     - 13.9, 22.7 and 39.6 uA
      - 30 uA
    * - bias and VCM
      - 100.9 uA
      - 30 uA
    * - total (limit 1000 uA)
-     - 1304 uA
+     - 1319 uA
      - 850 uA
 
 Model
@@ -555,24 +555,24 @@ qosc_model is a real-number SystemVerilog model with the ports of qosc, the anal
      - freq_error_pct
    * - tt
      - 2.348 V
-     - 7.996 / 7.935 MHz
+     - 7.987 / 7.937 MHz
      - 2.476 V
-     - 1.999 / 2.048 MHz
-     - 2.39%
+     - 1.973 / 2.050 MHz
+     - 3.76%
    * - ss_cold
      - 2.476 V
-     - 8.034 / 7.957 MHz
-     - 2.575 V
-     - 1.982 / 2.025 MHz
-     - 2.13%
+     - 8.066 / 7.965 MHz
+     - 2.572 V
+     - 1.944 / 2.019 MHz
+     - 3.75%
    * - ff_hot
      - 2.362 V
-     - 8.085 / 7.955 MHz
+     - 8.071 / 7.944 MHz
      - 2.528 V
-     - 2.005 / 2.056 MHz
-     - 2.49%
+     - 2.004 / 2.056 MHz
+     - 2.54%
 
-These are model figures against schematic, allpass extracted (model bench, development run of this revision). The largest errors are at 2 MHz, where the model runs 2.1% to 2.5% under the transistors; at 8 MHz it runs 0.8% to 1.6% above them. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
+These are model figures against schematic, allpass extracted (model bench, clean-clone sign-off of commit 4f7402f). The largest errors are at 2 MHz, where the model runs 2.5% to 3.8% under the transistors, and model_frequency is missed at tt and ss_cold. The bench's fit reads the amplitude filter's preset 155 ns into each of two 160 ns kicks, and the preset amplifier of this revision, with four times the gate area, has not settled there, so the fitted presets start the model elsewhere; the transistors' frequency at the 2 MHz VC is unchanged from the previous revision (2.048 to 2.050 MHz at tt). At 8 MHz the model runs 0.6% to 1.6% above the transistors. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
 
 Long records
 ------------
@@ -637,7 +637,7 @@ Each block's shortest bench and run8 ran once at the crossings outside CI on thi
 Open rows
 ---------
 
-The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the clean-clone sign-off of commit fce132e (the crossings' from development runs of this revision), and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
+The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the clean-clone sign-off of commit 4f7402f (the crossings' from development runs of this revision), and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
 
 .. list-table::
    :header-rows: 1
@@ -645,13 +645,13 @@ The rows below are not met, and the circuit fails them as stated. Each stands in
    * - rows
      - state
    * - tuning range (eight tune rows), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz, tune_kick_amplitude, tune_q_mean
-     - no tune point is steady; the starts near VC = 3.0 V run away, two tt runs there stop with "timestep too small", and at ss_cold the low range's VC_lo point stops oscillating
-   * - thd_8mhz
-     - 2.03% at the pins at ff_hot (1.42% at the core)
+     - no tune point is steady; the starts near VC = 3.0 V in the low range run away, Q runs above 550 mV at VC_lo in the high range, and at ss_cold the low range's VC_lo point stops oscillating
    * - idd_active
-     - 1.304 mA against 1.0 mA; the ICFOAs take 865 uA of it
+     - 1.319 mA against 1.0 mA; the ICFOAs take 878 uA of it
    * - mc8_amplitude_min
-     - 444.2 mV on OUTI in one of 8 mismatch samples, with Q about 8% above I since X1's current is uncancelled
+     - 447.6 mV on OUTI in one of 8 mismatch samples (448.3 mV in another), with Q about 8% above I since X1's current is uncancelled
+   * - model_frequency
+     - 3.76% at tt and 3.75% at ss_cold at 2 MHz (2.54% at ff_hot): the model bench's fit reads the filter's preset before the larger preset amplifier has settled, so the model runs at 1.973 MHz where the transistors run at 2.050 MHz; the planted rectifier_reference fault cannot be caught until this row passes again
    * - allpass_amplitude
      - 442 mV at ff_hot on the extracted allpass (456 mV tt, 474 mV ss_cold), with X1's current uncancelled
    * - ff_wcs_ready, ff_wcs_amp_i, ff_wcs_amp_q (crossings)

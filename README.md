@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt, and of 3 each at ss_cold and ff_hot, settles within 3 us and raises READY. The sequencer's clock gate admits EN at the next low phase of CLK, wherever EN rises, so its routed netlist kicks on the same clock edge as its RTL. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; the lowest amplitude over the mismatch samples (447.6 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
+This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt, and of 3 each at ss_cold and ff_hot, settles within 3 us and raises READY. The sequencer's clock gate admits EN at the next low phase of CLK, wherever EN rises, so its routed netlist kicks on the same clock edge as its RTL. The model's frequency lies within 3% of the transistors' at ff_hot but 3.8% off at 2 MHz at tt and ss_cold, since the model bench's fit no longer sees the larger preset amplifier settle, so model_frequency is open and the planted fault that it guards cannot be caught until it passes again. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; the lowest amplitude over the mismatch samples (447.6 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
 
 ## Block diagram
 
@@ -45,66 +45,69 @@ This revision takes the fourth cut's servo, kick and amplitude loop into the thi
 
 ## Results
 
-Figures are from the clean-clone sign-off of commit fce132e (`bash .ci/run`, which runs `signoff run signoff/allpass.toml` and `signoff run signoff/qosc.toml`), and the development runs of the same benches on the same netlists gave the same figures except mc8's (443.7 to 547.9 mV there). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
+Figures are from the clean-clone sign-off of commit 4f7402f (`bash .ci/run`, which runs `signoff run signoff/allpass.toml` and `signoff run signoff/qosc.toml`). That run ended in SIGNOFF FAIL for qosc, since model_frequency and the rectifier_reference fault that it guards were not yet on the pending list; they are now, and the commit after it changes only the pending list and the documents. The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 3.20 us | 2.96 us | 4.28 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz | at most 3 us | 1.00 us | 0.88 us | 2.40 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN 20 us after the supplies (READY in parentheses) | at most 3 us | 0.88 us (3.18 us) | 2.00 us (2.94 us) | 2.28 us (4.26 us) | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN again 1.5 us after a 4 us burst (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.87 us (2.90 us) | 2.28 us (4.22 us) | run8 | schematic, allpass extracted | met |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 474 / 514 mV | 494 / 509 mV | 475 / 535 mV | run8 | schematic, allpass extracted | met |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.02 deg | 0.98 deg | 0.05 deg | run8 | schematic, allpass extracted | met |
-| THD at the pins (core), 8 MHz | at most 2% | 1.28% (1.28%) | 1.19% (1.22%) | 2.03% (1.42%) | run8 | schematic, allpass extracted | missed at ff_hot |
-| AGC overshoot, 5% VREF step | at most 25% | 9.7% | 16.7% | 9.1% | run8 | schematic, allpass extracted | met |
-| frequency after the Vc search | 7.84 to 8.16 MHz | 7.99 MHz | 8.00 MHz | 7.90 MHz | run8 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 523 mV | 547 mV | 538 mV | run8 | schematic, allpass extracted | met |
-| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 15 mV | 10 mV | run8 | schematic, allpass extracted | met |
-| settling, 2 MHz | at most 10 us | 4.50 us | 4.49 us | 3.01 us | run2 | schematic, allpass extracted | met |
-| settling, 2 MHz, EN 20 us after the supplies (READY in parentheses) | at most 10 us | 4.50 us (6.62 us) | 5.00 us (7.18 us) | 3.01 us (4.30 us) | run2 | schematic, allpass extracted | met |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 470 / 474 mV | 470 / 474 mV | 470 / 479 mV | run2 | schematic, allpass extracted | met |
-| THD at the pins, 2 MHz | at most 2% | 0.86% | 0.61% | 1.31% | run2 | schematic, allpass extracted | met |
-| frequency after the Vc search | 1.96 to 2.04 MHz | 2.004 MHz | 2.000 MHz | 1.993 MHz | run2 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 473 mV | 487 mV | 474 mV | run2 | schematic, allpass extracted | met |
-| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 11 mV | 14 mV | run2 | schematic, allpass extracted | met |
-| EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.64 to 4.00 us |  |  | mc8 | schematic, allpass extracted | met |
-| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 444.2 to 547.7 mV |  |  | mc8 | schematic, allpass extracted | missed in sample 8 (OUTI) |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 4.09 MHz on 544 to 726 mV | 3.59 MHz on 616 to 767 mV | 4.52 MHz on 551 to 715 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | run stopped | 11.61 MHz on 256 to 609 mV | 11.82 MHz on 499 to 575 mV | tune | schematic, allpass extracted | missed: not steady |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.68 MHz on 389 to 599 mV | dies | 0.79 MHz on 421 to 665 mV | tune | schematic, allpass extracted | missed: not steady |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | run stopped | 2.94 MHz on 409 to 523 mV | 3.04 MHz on 248 to 540 mV | tune | schematic, allpass extracted | missed: not steady |
-| EN to READY at the low end of the low range | at most 20 us | 14.1 us | none | 9.5 us | tune | schematic, allpass extracted | missed at ss_cold |
+| EN to READY, 8 MHz | at most 5 us | 3.12 us | 2.96 us | 4.36 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 1.00 us | 1.75 us | 2.40 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN 20 us after the supplies (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.87 us (2.94 us) | 2.40 us (4.34 us) | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN again 1.5 us after a 4 us burst (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.75 us (2.90 us) | 2.40 us (4.30 us) | run8 | schematic, allpass extracted | met |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 470 / 511 mV | 489 / 503 mV | 473 / 533 mV | run8 | schematic, allpass extracted | met |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.01 deg | 0.98 deg | 0.05 deg | run8 | schematic, allpass extracted | met |
+| THD at the pins (core), 8 MHz | at most 2% | 1.29% (1.29%) | 1.21% (1.25%) | 1.96% (1.42%) | run8 | schematic, allpass extracted | met |
+| AGC overshoot, 5% VREF step | at most 25% | 10.5% | 15.2% | 6.8% | run8 | schematic, allpass extracted | met |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 7.98 MHz | 7.99 MHz | 7.91 MHz | run8 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 511 mV | 549 mV | 526 mV | run8 | schematic, allpass extracted | met |
+| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 16 mV | 10 mV | run8 | schematic, allpass extracted | met |
+| settling, 2 MHz | at most 10 us | 4.50 us | 4.99 us | 2.51 us | run2 | schematic, allpass extracted | met |
+| settling, 2 MHz, EN 20 us after the supplies (READY in parentheses) | at most 10 us | 4.50 us (6.82 us) | 5.00 us (3.10 us) | 2.51 us (4.26 us) | run2 | schematic, allpass extracted | met |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 467 / 471 mV | 466 / 470 mV | 467 / 476 mV | run2 | schematic, allpass extracted | met |
+| THD at the pins, 2 MHz | at most 2% | 0.87% | 0.62% | 1.29% | run2 | schematic, allpass extracted | met |
+| frequency after the Vc search | 1.96 to 2.04 MHz | 2.000 MHz | 2.003 MHz | 1.992 MHz | run2 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 470 mV | 502 mV | 472 mV | run2 | schematic, allpass extracted | met |
+| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 11 mV | 15 mV | run2 | schematic, allpass extracted | met |
+| EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.64 to 4.48 us |  |  | mc8 | schematic, allpass extracted | met |
+| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 447.6 to 544.7 mV |  |  | mc8 | schematic, allpass extracted | missed in samples 8 and 1 (OUTI) |
+| settling, mismatch samples (8 at tt, 3 at each other corner), 8 MHz | at most 3 us | 0.89 to 2.30 us | 1.08 to 2.16 us | 1.25 to 2.74 us | mc8 | schematic, allpass extracted | met |
+| EN to READY and settling, second burst with EN 7 ns into a high CLK phase | at most 5 us and 3 us |  |  | 4.39 us and 2.50 us | second_gates | schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models | met |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 4.05 MHz on 540 to 725 mV | 3.63 MHz on 612 to 767 mV | 4.49 MHz on 546 to 715 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | 12.61 MHz on 436 to 553 mV | 11.60 MHz on 282 to 604 mV | 11.82 MHz on 485 to 550.3 mV | tune | schematic, allpass extracted | missed: not steady |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.68 MHz on 375 to 599 mV | dies | 0.79 MHz on 410 to 657 mV | tune | schematic, allpass extracted | missed: not steady |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | 3.25 MHz on 423 to 536 mV | 2.92 MHz on 418 to 507 mV | 4.54 MHz on 280 to 536 mV | tune | schematic, allpass extracted | missed: not steady |
+| EN to READY at the low end of the low range | at most 20 us | 14.1 us | none | 14.8 us | tune | schematic, allpass extracted | missed at ss_cold |
 | I/Q phase sigma, open loop | at most 1 deg | 0.36 deg (30 samples) |  |  | phase_ac | schematic | met |
 | rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) |  |  | rect | schematic | met |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.304 mA |  |  | active | schematic, allpass extracted | missed |
-| powered down, CLK running or stopped | at most 2 uA |  |  | 1.60 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.319 mA |  |  | active | schematic, allpass extracted | missed |
+| powered down, CLK running or stopped | at most 2 uA |  |  | 1.76 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
 | ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
 | sequencer reset, unknown outputs | 0 | 0 |  |  | seq | RTL | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  | seq | RTL and model | met |
-| model frequency against the transistors, 8 and 2 MHz | at most 3% | 2.39% | 2.13% | 2.49% | model | model against schematic, allpass extracted | met |
-| route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.54 ns, 0.124 ns |  |  | flow | routed standard cells, 5% derate | met |
+| kick on the 19th CLK edge after EN for 4 cycles, EN anywhere in a CLK period, misses | 0 | 0 and 0 |  |  | seq | RTL, and routed netlist on the kit's zero-delay cell models | met |
+| model frequency against the transistors, 8 and 2 MHz | at most 3% | 3.76% | 3.75% | 2.54% | model | model against schematic, allpass extracted | missed at tt and ss_cold (2 MHz) |
+| route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.51 ns, 0.114 ns |  |  | flow | routed standard cells, 5% derate | met |
 | phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz |  |  | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
-| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.88 %/V | 0.98 %/V | 0.92 %/V | push | schematic, allpass extracted | met |
+| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.88 %/V | 0.99 %/V | 0.89 %/V | push | schematic, allpass extracted | met |
 | allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 456 mV | 474 mV | 442 mV | ap8 | extracted | missed at ff_hot |
 
 The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. In that sign-off the main transient of run8 took 739, 708 and 696 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 690, 666 and 571 s, with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient, and the model bench took 916, 1009 and 864 s a corner (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
 
 ## Supply current by block
 
-The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, development run of this revision). OUTQ swings 1.07 V peak to peak there. The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.29 uA to the level shifters.
+The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, clean-clone sign-off of commit 4f7402f). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
 
 | block | measured, uA | budget, uA |
 |---|---|---|
-| allpass (ICFOA+ with its W buffer) | 379.9 | 250 |
-| integrator (ICFOA- with its W buffer) | 485.4 | 300 |
-| pin buffers, OUTI and OUTQ | 95.3 and 95.1 | 160 |
-| rectifier and replica | 68.3 | 60 |
-| agc, agood and servo | 14.0, 24.9 and 39.6 | 30 |
+| allpass (ICFOA+ with its W buffer) | 382.7 | 250 |
+| integrator (ICFOA- with its W buffer) | 495.1 | 300 |
+| pin buffers, OUTI and OUTQ | 97.4 and 97.2 | 160 |
+| rectifier and replica | 69.5 | 60 |
+| agc, agood and servo | 13.9, 22.7 and 39.6 | 30 |
 | bias and VCM | 100.9 | 30 |
 | level shifters | under 0.02 | |
 | sequencer (VDDD) | not simulated as cells here | 20 |
-| total (limit 1000) | 1304 | 850 |
+| total (limit 1000) | 1319 | 850 |
 
 ## Drawn allpass
 
@@ -124,7 +127,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 |---|---|---|---|
 | tests/faults/replica_weight.patch | the replica's 4/pi weight lost in its output mirror | rect_amplitude | qosc |
 | tests/faults/replica_clamps.patch | the ICFOA+'s replica gates drawn without their power-down clamps | idd_powerdown | qosc |
-| tests/faults/rectifier_reference.patch | the rectifier's reference wired to VCM in the top netlist | model_frequency | qosc |
+| tests/faults/rectifier_reference.patch | the rectifier's reference wired to VCM in the top netlist | model_frequency, which misses without the fault too, so the fault stands open | qosc |
 | tests/faults/ready_not_held.patch | READY dropped with AGOOD instead of held until reset | seq_bench | qosc |
 | tests/faults/crossed_pair.patch | one half of the ICFOA+'s X output pair strapped to the Z drain in the drawn quad | LVS | allpass |
 | tests/faults/r1_open.patch | the allpass's R1 left out | the whole circuit must end in TIMEOUT, by `make r1open` outside CI | none |
@@ -148,7 +151,7 @@ Each fault is a patch that signoff applies to a copy of the project, a slip that
 | `make model-records` | the model's frequency against VC in both ranges and its start-up envelope at tt, ss_cold and ff_hot, outside CI |
 | `make plots` | the datasheet's plots in doc/plots/ from a run8 at tt, the model records and the drawn allpass |
 
-`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. A clean-clone run of `bash .ci/run` on commit fce132e (empty HOME, CI=true, 8 cores, nothing else running) exited 0 after 4672 s, far over the 30-minute aim, with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for both configurations and every miss on the pending list. qosc's spec check took 3116 s and its planted faults 1006 s, and the allpass's spec check 530 s.
+`.ci/run` installs make, Tcl and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (signoff/allpass.toml for the drawn stage, signoff/qosc.toml for the macro), and prints `signoff/pending`. A clean-clone run of `bash .ci/run` on commit 4f7402f (empty HOME, CI=true, 8 cores, nothing else running) exited 1 after about 4800 s, far over the 30-minute aim, with `make test` at 70 passed and 0 failed, SIGNOFF OPEN for the allpass and SIGNOFF FAIL for qosc on model_frequency and the rectifier_reference fault, which are now on the pending list. qosc's spec check took 3403 s and its planted faults 851 s, and the allpass's spec check 426 s. The commit after it, which adds those two rows and brings the documents to that run's figures, had no clean-clone run of its own.
 
 ## Repository
 
