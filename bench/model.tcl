@@ -208,9 +208,9 @@ wrdata $name.txt v(q) v(i) i(vz2)
 # steps by 5%.
 proc model::amplitude_timing {range} {
     if {$range eq "high"} {
-        return {frequency 8e6 kick1 0.3e-6 kick2 0.7e-6 from1 1.2e-6 to1 2.2e-6 step 2.3e-6 from2 2.5e-6 to2 3.5e-6}
+        return {frequency 8e6 kick1 0.3e-6 kick2 0.9e-6 from1 1.4e-6 to1 2.2e-6 step 2.3e-6 from2 2.5e-6 to2 3.5e-6}
     }
-    return {frequency 2e6 kick1 0.3e-6 kick2 0.7e-6 from1 1.5e-6 to1 3.5e-6 step 3.6e-6 from2 4.0e-6 to2 6.0e-6}
+    return {frequency 2e6 kick1 0.3e-6 kick2 0.9e-6 from1 1.5e-6 to1 3.5e-6 step 3.6e-6 from2 4.0e-6 to2 6.0e-6}
 }
 
 proc model::pulses {rest active starts length edge} {
@@ -233,7 +233,8 @@ proc model::amplitude_deck {range amplitude} {
     }
     set vc_first [lindex $points 0]
     set vc_second [lindex $points end]
-    set length 160e-9
+    # each kick long enough for the filter's preset to settle, about 0.3 us with the larger preset amplifier
+    set length 400e-9
     set edge 1e-9
     set kick [pulses 0 {{vdd}} [list $kick1 $kick2] $length $edge]
     set kickb [pulses {{vdd}} 0 [list $kick1 $kick2] $length $edge]
@@ -443,7 +444,7 @@ proc model::fit_amplitude {params range} {
             dict set levels $amplitude $vector [measure::mean $t [measure::column $wave $vector] $first $last]
         }
         foreach kick [list $kick1 $kick2] vc [list [lindex $points 0] [lindex $points end]] {
-            set end [expr {$kick + 155e-9}]
+            set end [expr {$kick + 395e-9}]
             lappend presets [list $vc [measure::value_at $t $vg $end]]
             lappend kicks [expr {([measure::value_at $t [measure::column $wave v(vpre)] $end] - 0.8) / 0.5}]
         }

@@ -260,7 +260,7 @@ Attempts on tt sample 8 (release 40 mV over the balance), each keeping the numbe
 - Twice the OTA's degeneration gave 2.87 us, half of it 4.00 us, half the ripple capacitor 3.12 us, and 1.5 times the zero resistor with twice the integrating capacitor 2.25 us, with the same ringing.
 - The preset amplifier at four times its gate area (16/2 um pair, 8/2 um mirror) gave 3.31 us, and with an 8/6 um OTA mirror 2.12 us.
 
-The preset amplifier keeps the larger devices, and the OTA's mirror is 4/4 um on 200 kOhm rppd source resistors, whose pole lies near 10 MHz and whose own mismatch counts for less than the long mirror's did. A release 60 mV over the balance now overshoots once and settles without ringing. mc8 reads 0.89 to 2.30 us at tt over 8 samples, and 1.12 to 2.12 us at ss_cold and 1.25 to 2.75 us at ff_hot over 3 (development runs). At ff_hot sample 1 the release lay 140 mV under the balance and the envelope fell to 300 mV before it recovered. These samples are drawn on this netlist, so they are not the samples of the failing runs above. With this change the model bench's model_frequency rose from 2.39% to 3.76% at tt (3.75% at ss_cold, 2.54% at ff_hot, clean-clone sign-off of commit 4f7402f). The bench's fit reads the amplitude filter's preset 155 ns into each of two 160 ns kicks, and the larger preset amplifier has not settled there (R2b's gate still slewing and ringing at the second kick in the low range, tt), so the fitted presets (3.81 V - 0.60 VC in the low range against 1.01 V + 0.44 VC before) start the model elsewhere and it runs at 1.973 MHz where the transistors run at 2.050 MHz, as before. The fit was not changed in this revision, so model_frequency and the planted fault that it guards stand open.
+The preset amplifier keeps the larger devices, and the OTA's mirror is 4/4 um on 200 kOhm rppd source resistors, whose pole lies near 10 MHz and whose own mismatch counts for less than the long mirror's did. A release 60 mV over the balance now overshoots once and settles without ringing. mc8 reads 0.89 to 2.30 us at tt over 8 samples, and 1.12 to 2.12 us at ss_cold and 1.25 to 2.75 us at ff_hot over 3 (development runs). At ff_hot sample 1 the release lay 140 mV under the balance and the envelope fell to 300 mV before it recovered. These samples are drawn on this netlist, so they are not the samples of the failing runs above. With this change the model bench's model_frequency rose from 2.39% to 3.76% at tt (3.75% at ss_cold, 2.54% at ff_hot, clean-clone sign-off of commit 4f7402f). The bench's fit reads the amplitude filter's preset 155 ns into each of two 160 ns kicks, and the larger preset amplifier has not settled there (R2b's gate still slewing and ringing at the second kick in the low range, tt), so the fitted presets (3.81 V - 0.60 VC in the low range against 1.01 V + 0.44 VC before) start the model elsewhere and it runs at 1.973 MHz where the transistors run at 2.050 MHz, as before. The fit's kicks are now 400 ns long, with the preset read 5 ns before each ends and the second kick at 0.9 us, and the model bench reads 2.50%, 1.21% and 2.73%, and 9.75% at tt with the planted rectifier fault (development runs); model/params_tt.txt was regenerated from the tt run.
 
 Sequencer's clock gate on a second burst
 ----------------------------------------
