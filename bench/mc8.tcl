@@ -1,12 +1,6 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
-# vc at each corner's 8 MHz setting, as run8's search finds it on the nominal circuit
-set settings {tt 2.352 ss_cold 2.477 ff_hot 2.380}
-if {![dict exists $settings $::env(SIGNOFF_CORNER)]} {
-    puts stderr "mc8: no 8 MHz setting for corner $::env(SIGNOFF_CORNER)"
-    exit 1
-}
-set vc [dict get $settings $::env(SIGNOFF_CORNER)]
+set vc [bench::vc_8mhz mc8]
 set frequency 8e6
 set timing {enable 0.2e-6 stop 6.2e-6 window 1.2e-6 tstep 1n}
 

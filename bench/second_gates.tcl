@@ -2,12 +2,7 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # a second burst with the sequencer as its routed netlist: en rises again 1.5 us after a 4.4 us
 # burst, 7 ns into a high phase of clk, whose first rising edge is at 13 ns
-set settings {tt 2.352 ss_cold 2.477 ff_hot 2.380}
-if {![dict exists $settings $::env(SIGNOFF_CORNER)]} {
-    puts stderr "second_gates: no 8 MHz setting for corner $::env(SIGNOFF_CORNER)"
-    exit 1
-}
-set vc [dict get $settings $::env(SIGNOFF_CORNER)]
+set vc [bench::vc_8mhz second_gates]
 set first 0.6e-6
 set enable 6.5e-6
 set stop [expr {$enable + 5.2e-6}]

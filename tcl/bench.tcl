@@ -42,6 +42,16 @@ proc bench::setup {} {
     file copy -force $vvp [file join $dir qosc_seq.vvp]
 }
 
+# vc at each corner's 8 MHz setting, as run8's search finds it on the nominal circuit
+
+proc bench::vc_8mhz {name} {
+    set settings {tt 2.352 ss_cold 2.477 ff_hot 2.380}
+    if {![dict exists $settings $::env(SIGNOFF_CORNER)]} {
+        error "$name: no 8 MHz setting for corner $::env(SIGNOFF_CORNER)"
+    }
+    return [dict get $settings $::env(SIGNOFF_CORNER)]
+}
+
 # a deck with the corner, the cells and the levels above them, the sequencer co-simulated from
 # a compiled file in the run folder, its rtl unless named
 
