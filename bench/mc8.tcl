@@ -47,3 +47,14 @@ bench::try_figure settle_us {
     expr {max([measure::settling $t [measure::column $wave v(outi)] $frequency $enable],
         [measure::settling $t [measure::column $wave v(outq)] $frequency $enable]) * 1e6}
 }
+
+# r2b's gate at the end of kick, held at the filter's preset, against its mean over the last microsecond
+bench::try_figure release_offset_mv {
+    set kick_end [bench::fall_time $wave v(xdut.kick) 1.5 $enable]
+    if {$kick_end eq ""} {
+        error "kick never ended"
+    }
+    set gate [measure::column $wave v(xdut.vg)]
+    set released [measure::value_at $t $gate $kick_end]
+    expr {($released - [measure::mean $t $gate {*}[measure::span $t $gate [expr {$enable + 4.2e-6}] [expr {$enable + 5.2e-6}]]]) * 1e3}
+}
