@@ -271,6 +271,26 @@ The latch's input is now (EN and not CLK) or (EN and the latch's own output). Th
 - A standard clock gate, whose latch is open only while CLK is low, also removes the race, but toggles the latch while powered down, which had cost 1.1 uA at ff_hot.
 - Written as EN and (not CLK or the latch's output), the input was built from a NAND of CLK and the output, which toggles with a running clock while EN is low, and pd read 2.41 uA at ff_hot against its 2 uA row (1.75 uA with the clock stopped). The term EN and not CLK is now a module of its own that synthesis keeps, a NOR that EN holds low while powered down, and pd reads 1.76 uA at ff_hot (development run).
 
+Amplitude loop at ff_hot after a release far under the balance
+--------------------------------------------------------------
+At ff_hot the filter's preset lies under R2b's balance even on the nominal circuit (2.37 V against 2.446 V), and the kit's mismatch spreads the release by about 52 mV a sigma. Over 24 fixed-seed samples at ff_hot the release lay from 156 mV under to 38 mV over the balance (release_offset_mv), and seeds 18 and 19 (96 and 135 mV under) settled in 3.03 and 3.24 us, with READY at 5.08 and 5.16 us (mc8: seeds 1 to 8 from `signoff sim mc8 --corner ff_hot --samples 8`, seeds 9 to 24 from development runs of the same deck with the seed set as signoff sets it; schematic with the allpass extracted). After a low release the envelope fell to about half of its final value while the loop filter's integrating node climbed at about 0.07 V/us; a release over the balance settled as slowly (2.69 us for 31 mV over). The loop has much less gain at ff_hot than at tt and ss_cold, where more gain made it ring.
+
+The attempts below are development runs of mc8's deck on ff_hot seeds 19 and 22 (135 and 156 mV under), tt seed 8 (on the balance, 0.89 us before) and ss_cold seed 3 (88 mV over), and of run8's deck for its 5% VREF step (agc_overshoot, at most 25%), schematic with the allpass extracted; figures are settling times from EN unless named:
+
+- The OTA's degeneration at a quarter (75 kOhm, about 2.2 times the gain): 2.24 and 1.81 us at ff_hot, 2.55 us at tt. Over mc8's samples ff_hot read 0.93 to 2.33 us (24), but tt sample 8 still rang 5 us after EN with its amplitude at 439.3 mV, and ss_cold sample 3 settled in 3.05 us after reaching 743 mV.
+- At an eighth (37.5 kOhm): 1.99 and 1.69 us, 3.81 us at tt. At a quarter with half the ripple capacitor: 2.11 and 1.81 us, 2.42 us at tt; with 1.5 times the integrating capacitor instead, 2.24 us (seed 19) and 2.54 us at tt.
+- At half (150 kOhm): 2.49 and 2.17 us, 1.91 us at tt with the amplitude at 442.5 mV in mc8's window, and 3.43 us at ss_cold.
+- Half or two thirds of the integrating capacitor, or half the zero resistor with half or a quarter of the degeneration: 3.60 to 3.98 us for seed 19, where the integral path outran the proportional one.
+
+Runs that also saved the rectifier's outputs showed what limits the gain: the sum followed the envelope 180 ns late at tt (fitted over tt seed 8 with the quarter degeneration) and 220 ns late at ff_hot (seed 19, as before), and the replica's output moved with it. The sum is a 260 kOhm node, a PMOS mirror into its ten load units, and AGOOD's first ripple-filter section, 100 kOhm into 0.94 pF, hung on it, which put a pole near 0.6 MHz into the amplitude loop, close to where it crosses at tt. These were met on the way to lighter sections:
+
+- The first section at 1 MOhm and 94 fF with the second at 2 MOhm and 30 fF: 2.11 and 1.81 us at ff_hot and 1.65 us at ss_cold, with the quarter degeneration, but READY rose only 4.36 to 5.44 us after EN (not looked into further). With the second section as before, READY came 3.32 to 4.64 us after EN.
+- The first section at 500 kOhm and 0.19 pF with the quarter degeneration: 2.11 and 1.93 us at ff_hot, 0.89 us at tt, 1.65 us at ss_cold, and mc8 read 1.15 to 2.11 us at ff_hot (24), 0.89 to 1.68 us at tt and 1.13 to 1.65 us at ss_cold, but run8's VREF step overshot by 51.8% at tt and 74.2% at ss_cold (11.1% at ff_hot): the large-signal starts were damped where the small-signal loop was not.
+- With that section, the degeneration at 0.3 MOhm as before: 3.23 and 2.90 us at ff_hot, and the VREF step 12.4% at ss_cold; at 260 kOhm, 3.11 us (seed 19) and 16.5%; at 200 kOhm, 2.74 us and 28.1%; at 180 kOhm, 2.74 us and 33.9%; at 220 kOhm with 0.7 times the ripple capacitor, 2.86 us and 24.6%. At 220 kOhm alone mc8 read 1.15 to 2.86 us at ff_hot (24), 0.89 to 2.05 us at tt and 1.38 to 2.03 us at ss_cold, but run8's VREF step overshot by 25.65% at ss_cold (`signoff sim` of mc8 and run8, development runs), where the same deck at the previous search's VC had read 22.7%.
+- A lighter AGOOD filter still (1 MOhm and 94 fF, then 800 kOhm and 75 fF) gave the same figures within 0.1 us and 1%, so the lag that remains is not AGOOD's.
+
+AGOOD's first section is now 500 kOhm into 0.19 pF, its second as before, and the OTA's degeneration is 0.25 MOhm (about 1.15 times the gain), the most gain that keeps the VREF step within its row at ss_cold with some margin (19.4% on run8's deck at 240 kOhm). The sum then follows the envelope about 130 ns late at tt (fitted with the quarter degeneration). On mc8's deck seeds 19, 18 and 24 at ff_hot settle in 2.99, 2.77 and 2.66 us (development runs), so seed 19, released 135 mV under the balance, meets its row by 10 ns. The loop still has far less gain at ff_hot than at ss_cold (the VREF step overshot by 11.1% against 74.2% with the quarter degeneration), and this circuit does not correct that.
+
 Open rows and their attempts
 ----------------------------
 Four cuts have been built against the rows below. The first cut is this design's first transistor circuit, the second cut was built and not taken (its section above), the third cut is the previous revision, and this revision takes the fourth cut's servo, kick and amplitude loop but not its ICFOAs and frequency plan (sections above). Each figure names its cut and is from the sign-off benches (run8, run2, tune, active, ap8) at tt, ss_cold and ff_hot, schematic with the allpass extracted, except where the second cut's figures were read on the schematic alone.

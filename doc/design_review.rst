@@ -236,6 +236,11 @@ Faults found in the fourth cut's start
      - serious
      - Latch input held low through a high phase.
      - seq on the routed netlist, met.
+   * - 31
+     - At ff_hot a mismatch sample released 135 mV under R2b's balance settles in 3.24 us; AGOOD's filter slows the amplitude loop.
+     - serious
+     - Lighter AGOOD filter, more OTA gain.
+     - mc8, 24 samples at ff_hot, met.
 
 Runs outside CI
 ---------------

@@ -22,15 +22,16 @@ xtsum2 sumtap vrep vssa rhigh w=0.5u l=36.75u             $ 0.1 MOhm
 xtrep1 vrep reptap vssa rhigh w=0.5u l=13.8u              $ 38 kOhm, across one replica unit with xtrep2
 xtrep2 reptap vlo vssa rhigh w=0.5u l=353.9u
 
-* error ota, five transistors with source degeneration, linear past +/-100% of amplitude error
-* 0.4 uS from the sum, sized at ff_hot, whose growth rate per volt of r2b's gate
-* is about half of tt's: the loop crosses near 0.35 MHz there and 0.65 MHz at tt.
+* error ota, five transistors with source degeneration
+* about 0.45 uS from the sum, sized at ff_hot, where a release 150 mV under the balance
+* must recover within 3 us. The sum reaches the pair about 0.13 us after the envelope,
+* which sets the top of the loop's gain at tt and ss_cold.
 * The pair reads a tenth of the error, so each device is sized for under 1 mV of offset.
 * The mirror is short and degenerated: a long one put an 80 ns pole in the loop, which
 * then rang for microseconds after a release off balance.
 xm1 sa ibias vssa vssa sg13_hv_nmos w=0.8u l=2u           $ 2 uA, ten times the start's largest output
-xrs1 sa s1 vssa rppd w=0.5u l=290u                        $ 0.3 MOhm between the sources
-xrs2 sa s2 vssa rppd w=0.5u l=290u
+xrs1 sa s1 vssa rppd w=0.5u l=240u                        $ 0.25 MOhm between the sources
+xrs2 sa s2 vssa rppd w=0.5u l=240u
 xm3 na reptap s1 vssa sg13_hv_nmos w=10u l=5u             $ 50 um2
 xm4 vg sumtap s2 vssa sg13_hv_nmos w=10u l=5u
 xm5 na na m5s vdda sg13_hv_pmos w=4u l=4u                 $ pole near 10 MHz

@@ -7,10 +7,12 @@ xm3 pbias ibias vssa vssa sg13_hv_nmos w=0.8u l=2u      $ 2 ua
 xm4 pbias pbias vdda vdda sg13_hv_pmos w=2u l=2u
 xm5 pbias ena vdda vdda sg13_hv_pmos w=0.5u l=0.4u
 
-* ripple filter, two matched sections
-xr1 vsum f1 vssa rppd w=0.5u l=200u                     $ 100 k, poly with the smallest corner spread
-xc1 f1 vssa cap_cmim w=25u l=25u                         $ 0.94 pf, two poles near 1.6 mhz: 16% ripple at 4 mhz leaves 2.4%, ff
-xr2 f1 vf vssa rppd w=0.5u l=800u                       $ 400 k, light load on xc1
+* ripple filter, two sections
+* the first is light on vsum, a 260 kohm node that the amplitude loop reads: a 0.94 pf
+* section there put a pole near 0.6 mhz in that loop
+xr1 vsum f1 vssa rppd w=0.5u l=1000u                    $ 500 k, poly with the smallest corner spread
+xc1 f1 vssa cap_cmim w=11.2u l=11.2u                     $ 0.19 pf, with xc2 behind xr2 poles near 0.9 and 2.6 mhz
+xr2 f1 vf vssa rppd w=0.5u l=800u                       $ 400 k
 xc2 vf vssa cap_cmim w=12.5u l=12.5u
 
 * low comparator: lc falls when vf rises above vlo

@@ -2,7 +2,7 @@
 
 kapmoscquad is a quadrature MOS-C sine oscillator macro on IHP SG13G2 for the power-delivery monitor of a processor die. It gives I and Q outputs of 500 mV peak about a 0.80 V common mode, tuned by one voltage over 1 to 3 MHz and 4 to 12 MHz in two ranges, and it is meant to settle within 3 us of enable at 8 MHz. The loop is a first-order allpass on an ICFOA+ followed by a lossless integrator on an ICFOA-. Every resistor of the loop is an sg13_hv NMOS in triode between an ICFOA's Y and X terminals, which move in opposite directions about VCM so that the device's even-order terms cancel. Its gate voltage VC sets the frequency. An amplitude loop, an amplitude-good window, a VCM servo, a bias block and a start-up sequencer complete the macro.
 
-This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt, and of 3 each at ss_cold and ff_hot, settles within 3 us and raises READY. The sequencer's clock gate admits EN at the next low phase of CLK, wherever EN rises, so its routed netlist kicks on the same clock edge as its RTL. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; the lowest amplitude over the mismatch samples (447.6 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
+This revision takes the fourth cut's servo, kick and amplitude loop into the third transistor cut, with its allpass stage drawn, a real-number model fitted from block runs, and the sequencer through the kit's stock OpenROAD flow. Every block exists as transistors, the allpass (ICFOA+, R1, the C1 and C2 banks and their switches) is laid out by a Magic Tcl script with zero DRC errors and an LVS match, and every whole-circuit bench simulates it extracted. The presets run from enable, the analog nodes are clamped while powered down, and the servo takes up the Z copies' offset in the bias wait, so the circuit settles within its rows at 8 MHz and 2 MHz at every corner from a first enable, from one long after power-up and on a second burst, and every one of 8 fixed-seed mismatch samples at tt, 3 at ss_cold and 24 at ff_hot settles within 3 us and raises READY, at ff_hot from releases of the amplitude loop up to 159 mV under its balance. The sequencer's clock gate admits EN at the next low phase of CLK, wherever EN rises, so its routed netlist kicks on the same clock edge as its RTL. The model's frequency lies within 3% of the transistors' at every corner. Still open: the tuning rows and the active current, since the starts near VC = 3.0 V run away; the ff_wcs crossing, whose 8 MHz point lies at VC = 2.88 V, and four smaller misses at the other crossings; the lowest amplitude over the mismatch samples (449.1 mV); and the allpass's own row at ff_hot (442 mV), since X1's capacitive current is not cancelled yet. The fourth cut's ICFOAs and frequency plan, which cancel X1's current and meet the allpass's own row, were built but are not taken yet. Every row that is not met stands in `signoff/pending` with its figure and reason, and the design notes record the cuts tried against each. The datasheet (doc/datasheet.rst) gives every row with its figures, the crossings and the plots.
 
 ## Block diagram
 
