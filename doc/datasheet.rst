@@ -99,9 +99,9 @@ EN high starts the sequencer's clock at the next low phase of CLK, wherever in a
 Results
 -------
 
-Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from the clean-clone sign-off of commit 4f7402f (`bash .ci/run`), except the model's, which are from development runs of the model bench after its fit was mended (see "Model"). That sign-off ended in SIGNOFF FAIL for the macro on model_frequency and the planted fault that it guards. Development runs of the same benches (`signoff sim signoff/qosc.toml BENCH`) gave the same figures. The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
+Every row of the specification and of the project is listed with its limit and its figures at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, wcs passives) and ff_hot (3.6 V, 100 C, bcs passives). A row judged at one corner has a figure there only. The figures come from the clean-clone sign-off of commit 59fe282 (`bash .ci/run`). The view names what was simulated. "Schematic, allpass extracted" means every block from its schematic with wire estimates except the allpass, which is extracted from its layout. The model's figure compares the model (Icarus, parameters fitted from block runs at the same corner) with the transistors at the model's own VC for 8 MHz and 2 MHz. A tune point counts only when both outputs stay within 450 to 550 mV through its window. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
-No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequency row a figure. At ss_cold the low range's VC_lo point stops oscillating, so no figure taken over every point comes there.
+The high range's VC = 3.0 V point holds its amplitude within 450 to 550 mV at tt and ff_hot, and the low range's at ff_hot; every other tune point swings outside that window, so tune gives its frequency rows no figure there. At ss_cold the low range's VC_lo point stops oscillating, so no figure taken over every point comes there.
 
 .. list-table::
    :header-rows: 1
@@ -116,212 +116,212 @@ No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequen
      - view
    * - EN to READY, 8 MHz (function, function_tt)
      - at most 5 us
-     - 3.12 us
-     - 2.96 us
-     - 4.36 us
+     - 3.40 us
+     - 3.20 us
+     - 4.32 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz (settle_8mhz)
      - at most 3 us
      - 1.00 us
-     - 1.75 us
-     - 2.40 us
+     - 0.88 us
+     - 2.27 us
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz, EN 20 us after the supplies, READY in parentheses (settle_8mhz_late)
      - at most 3 us
-     - 0.88 us (3.10 us)
-     - 1.87 us (2.94 us)
-     - 2.40 us (4.34 us)
+     - 0.87 us (3.38 us)
+     - 0.88 us (3.18 us)
+     - 2.27 us (4.30 us)
      - run8
      - schematic, allpass extracted
    * - settling, 8 MHz, EN again 1.5 us after a 4 us burst, READY in parentheses (settle_8mhz_second)
      - at most 3 us
-     - 0.88 us (3.10 us)
-     - 1.75 us (2.90 us)
-     - 2.40 us (4.30 us)
+     - 0.87 us (3.38 us)
+     - 0.88 us (3.14 us)
+     - 2.27 us (4.30 us)
      - run8
      - schematic, allpass extracted
    * - amplitude I, 8 MHz (amp_i_8mhz)
      - 450 to 550 mV
      - 470 mV
-     - 489 mV
-     - 473 mV
+     - 475 mV
+     - 472 mV
      - run8
      - schematic, allpass extracted
    * - amplitude Q, 8 MHz (amp_q_8mhz)
      - 450 to 550 mV
-     - 511 mV
-     - 503 mV
-     - 533 mV
+     - 510 mV
+     - 492 mV
+     - 532 mV
      - run8
      - schematic, allpass extracted
    * - I/Q phase error, 8 MHz (iq_phase_8mhz)
      - at most 3 deg
      - 0.01 deg
-     - 0.98 deg
-     - 0.05 deg
+     - 0.93 deg
+     - 0.04 deg
      - run8
      - schematic, allpass extracted
    * - THD at the pins, 8 MHz (thd_8mhz), core in parentheses
      - at most 2%
-     - 1.29% (1.29%)
-     - 1.21% (1.25%)
-     - 1.96% (1.42%)
+     - 1.28% (1.27%)
+     - 1.13% (1.20%)
+     - 1.96% (1.41%)
      - run8
      - schematic, allpass extracted
    * - AGC overshoot, 5% VREF step (agc_overshoot)
      - at most 25%
-     - 10.5%
-     - 15.2%
-     - 6.8%
+     - 13.5%
+     - 21.3%
+     - 3.5%
      - run8
      - schematic, allpass extracted
    * - frequency after the VC search (run8_frequency)
      - 7.84 to 8.16 MHz
-     - 7.98 MHz
-     - 7.99 MHz
-     - 7.91 MHz
+     - 8.01 MHz
+     - 7.97 MHz
+     - 7.95 MHz
      - run8
      - schematic, allpass extracted
    * - settling, 2 MHz (settle_2mhz)
      - at most 10 us
-     - 4.50 us
-     - 4.99 us
+     - 4.01 us
+     - 4.01 us
      - 2.51 us
      - run2
      - schematic, allpass extracted
    * - settling, 2 MHz, EN 20 us after the supplies, READY in parentheses (settle_2mhz_late)
      - at most 10 us
-     - 4.50 us (6.82 us)
-     - 5.00 us (3.10 us)
+     - 4.01 us (6.58 us)
+     - 4.01 us (6.70 us)
      - 2.51 us (4.26 us)
      - run2
      - schematic, allpass extracted
    * - amplitude I, 2 MHz (amp_i_2mhz)
      - 450 to 550 mV
-     - 467 mV
-     - 466 mV
+     - 464 mV
+     - 461 mV
      - 467 mV
      - run2
      - schematic, allpass extracted
    * - amplitude Q, 2 MHz (amp_q_2mhz)
      - 450 to 550 mV
-     - 471 mV
-     - 470 mV
+     - 469 mV
+     - 463 mV
      - 476 mV
      - run2
      - schematic, allpass extracted
    * - THD at the pins, 2 MHz (thd_2mhz)
      - at most 2%
-     - 0.87%
-     - 0.62%
-     - 1.29%
+     - 0.92%
+     - 0.70%
+     - 1.30%
      - run2
      - schematic, allpass extracted
    * - frequency after the VC search (run2_frequency)
      - 1.96 to 2.04 MHz
-     - 2.000 MHz
-     - 2.003 MHz
+     - 1.996 MHz
+     - 1.995 MHz
      - 1.992 MHz
      - run2
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 8 MHz (kick_amplitude_8mhz)
      - at most 600 mV
-     - 511 mV
-     - 549 mV
-     - 526 mV
+     - 505 mV
+     - 507 mV
+     - 518 mV
      - run8
      - schematic, allpass extracted
    * - Q's mean from VCM, 8 MHz (q_mean_8mhz)
      - at most 50 mV
      - 11 mV
      - 16 mV
-     - 10 mV
+     - 11 mV
      - run8
      - schematic, allpass extracted
    * - largest amplitude after kick, core, 2 MHz (kick_amplitude_2mhz)
      - at most 600 mV
-     - 470 mV
-     - 502 mV
-     - 472 mV
+     - 468 mV
+     - 494 mV
+     - 471 mV
      - run2
      - schematic, allpass extracted
    * - Q's mean from VCM, 2 MHz (q_mean_2mhz)
      - at most 50 mV
      - 9 mV
-     - 11 mV
+     - 10 mV
      - 15 mV
      - run2
      - schematic, allpass extracted
    * - EN to READY over 8 mismatch samples, 8 MHz (mc8_ready)
      - at most 5 us
-     - 2.64 to 4.48 us
-     - 
-     - 
+     - 2.76 to 4.36 us
+     - 2.76 to 3.88 us over 3 samples, not judged
+     - 3.08 to 5.12 us over 24 samples, not judged
      - mc8
      - schematic, allpass extracted
    * - amplitude of OUTI and OUTQ over 8 mismatch samples, 8 MHz (mc8_amplitude_min, mc8_amplitude_max)
      - 450 to 550 mV
-     - 447.6 to 544.7 mV, missed by samples 8 and 1 on OUTI
+     - 449.1 to 542.9 mV, missed by sample 1 on OUTI
      - 
      - 
      - mc8
      - schematic, allpass extracted
-   * - settling from EN over the mismatch samples, 8 MHz, 8 samples at tt and 3 at each other corner (mc8_settle, mc8_settle_ss_cold, mc8_settle_ff_hot)
+   * - settling from EN over the mismatch samples, 8 MHz, 8 samples at tt, 3 at ss_cold and 24 at ff_hot (mc8_settle, mc8_settle_ss_cold, mc8_settle_ff_hot)
      - at most 3 us
-     - 0.89 to 2.30 us
-     - 1.08 to 2.16 us
-     - 1.25 to 2.74 us
+     - 0.89 to 2.17 us
+     - 1.38 to 2.03 us
+     - 1.25 to 2.99 us
      - mc8
      - schematic, allpass extracted
    * - EN to READY and settling on a second burst, EN 7 ns into a high CLK phase (second_gates_ready, second_gates_settle)
      - at most 5 us and 3 us
      - 
      - 
-     - 4.39 us and 2.50 us
+     - 4.31 us and 2.25 us
      - second_gates
      - schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models
    * - largest amplitude after kick and Q's mean at the tune points (tune_kick_amplitude, tune_q_mean)
      - at most 600 mV and 50 mV
-     - 1309 mV and 298 mV, missed
+     - 1385 mV and 258 mV, missed
      - no figure, missed
-     - 1478 mV and 497 mV, missed
+     - 1663 mV and 293 mV, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC_lo (tune_high_min_tt, tune_high_min)
      - at most 4 MHz (tt), 6 MHz
-     - 4.05 MHz on 540 to 725 mV, not steady, missed
-     - 3.63 MHz on 612 to 767 mV, not steady, missed
-     - 4.49 MHz on 546 to 715 mV, not steady, missed
+     - 3.88 MHz on 520 to 707 mV, not steady, missed
+     - 3.19 MHz on 575 to 747 mV, not steady, missed
+     - 4.33 MHz on 519 to 705 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - high range at VC = 3.0 V (tune_high_max_tt, tune_high_max)
      - at least 12 MHz (tt), 10 MHz
-     - 12.61 MHz on 436 to 553 mV, not steady, missed
-     - 11.60 MHz on 282 to 604 mV, not steady, missed
-     - 11.82 MHz on 485 to 550.3 mV, not steady, missed
+     - 12.59 MHz on 484 to 528 mV, met
+     - 11.54 MHz on 210 to 644 mV, not steady, missed
+     - 11.81 MHz on 493 to 528 mV, met
      - tune
      - schematic, allpass extracted
    * - low range at VC_lo (tune_low_min_tt, tune_low_min)
      - at most 1 MHz (tt), 1.5 MHz
-     - 0.68 MHz on 375 to 599 mV, not steady, missed
+     - 0.65 MHz on 456 to 557 mV, not steady, missed
      - oscillation dies, missed
-     - 0.79 MHz on 410 to 657 mV, not steady, missed
+     - 0.76 MHz on 465 to 583 mV, not steady, missed
      - tune
      - schematic, allpass extracted
    * - low range at VC = 3.0 V (tune_low_max_tt, tune_low_max)
      - at least 3 MHz (tt), 2.5 MHz
-     - 3.25 MHz on 423 to 536 mV, not steady, missed
-     - 2.92 MHz on 418 to 507 mV, not steady, missed
-     - 4.54 MHz on 280 to 536 mV, not steady, missed
+     - 3.21 MHz on 431 to 512 mV, not steady, missed
+     - 2.91 MHz on 430 to 491 mV, not steady, missed
+     - 3.01 MHz on 476 to 543 mV, met
      - tune
      - schematic, allpass extracted
    * - amplitude in tune's windows (tune_amplitude_min, tune_amplitude_max)
      - 450 to 550 mV
-     - 375 to 725 mV, missed
+     - 431 to 707 mV, missed
      - no figure, missed
-     - 280 to 715 mV, missed
+     - 465 to 705 mV, missed
      - tune
      - schematic, allpass extracted
    * - AGC overshoot at the tune points (tune_agc_overshoot)
@@ -333,9 +333,9 @@ No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequen
      - schematic, allpass extracted
    * - EN to READY at the low end of the low range (ready_1mhz)
      - at most 20 us
-     - 14.1 us
+     - 12.6 us
      - no figure, missed
-     - 14.8 us
+     - 9.5 us
      - tune
      - schematic, allpass extracted
    * - I/Q phase sigma, open loop, 30 samples (iq_phase_sigma)
@@ -354,7 +354,7 @@ No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequen
      - schematic
    * - active current, VC = 3.0 V (idd_active)
      - at most 1.0 mA
-     - 1.319 mA, missed
+     - 1.323 mA, missed
      - 
      - 
      - active
@@ -382,11 +382,11 @@ No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequen
      - schematic
    * - model frequency against the transistors (model_frequency)
      - at most 3%
-     - 2.50%
-     - 1.21%
-     - 2.73%
+     - 2.12%
+     - 0.59%
+     - 2.74%
      - model
-     - model against schematic, allpass extracted, development runs
+     - model against schematic, allpass extracted
    * - sequencer bench around the model, failures (seq_bench)
      - 0
      - 0
@@ -438,9 +438,9 @@ No tune point holds its amplitude within 450 to 550 mV, so tune gives no frequen
      - Leeson estimate from .noise, schematic, allpass extracted
    * - frequency pushing, VDDA 3.0 to 3.6 V, stretch (pushing)
      - at most 1 %/V
-     - 0.88 %/V
-     - 0.99 %/V
-     - 0.89 %/V
+     - 0.91 %/V
+     - 1.01 %/V, missed (stretch, gates nothing)
+     - 0.90 %/V
      - push
      - schematic, allpass extracted
    * - allpass I, Q driven at 500 mV and 8 MHz (allpass_amplitude)
@@ -509,7 +509,7 @@ The whole-circuit benches also print how the loop leaves kick and how its charge
      - 401 mV
      - run2
 
-The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, clean-clone sign-off of commit 4f7402f, schematic with the allpass extracted). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
+The active bench puts each block of the top netlist on its own VDDA branch (tt, VC = 3.0 V, high range, 3 to 4 us after EN, clean-clone sign-off of commit 59fe282, schematic with the allpass extracted). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
 
 .. list-table::
    :header-rows: 1
@@ -518,16 +518,16 @@ The active bench puts each block of the top netlist on its own VDDA branch (tt, 
      - measured
      - budget
    * - allpass (ICFOA+ with its W buffer)
-     - 382.7 uA
+     - 383.3 uA
      - 250 uA
    * - integrator (ICFOA- with its W buffer)
-     - 495.1 uA
+     - 497.2 uA
      - 300 uA
    * - pin buffers, OUTI and OUTQ
-     - 97.4 and 97.2 uA
+     - 97.9 and 97.7 uA
      - 160 uA
    * - rectifier and replica
-     - 69.5 uA
+     - 69.9 uA
      - 60 uA
    * - agc, agood and servo
      - 13.9, 22.7 and 39.6 uA
@@ -536,7 +536,7 @@ The active bench puts each block of the top netlist on its own VDDA branch (tt, 
      - 100.9 uA
      - 30 uA
    * - total (limit 1000 uA)
-     - 1319 uA
+     - 1323 uA
      - 850 uA
 
 Model
@@ -555,31 +555,31 @@ qosc_model is a real-number SystemVerilog model with the ports of qosc, the anal
      - freq_error_pct
    * - tt
      - 2.348 V
-     - 8.000 / 7.942 MHz
-     - 2.476 V
-     - 1.999 / 2.050 MHz
-     - 2.50%
+     - 8.001 / 7.945 MHz
+     - 2.477 V
+     - 1.999 / 2.043 MHz
+     - 2.12%
    * - ss_cold
      - 2.476 V
-     - 8.043 / 7.969 MHz
-     - 2.576 V
-     - 2.002 / 2.027 MHz
-     - 1.21%
+     - 8.038 / 7.990 MHz
+     - 2.575 V
+     - 2.002 / 2.013 MHz
+     - 0.59%
    * - ff_hot
      - 2.363 V
-     - 8.094 / 7.952 MHz
+     - 8.082 / 7.940 MHz
      - 2.528 V
-     - 2.000 / 2.056 MHz
-     - 2.73%
+     - 2.000 / 2.057 MHz
+     - 2.74%
 
-These are model figures against schematic, allpass extracted (model bench, development runs after its fit was mended). The largest errors are at 2 MHz, where the model runs 1.2% to 2.7% under the transistors; at 8 MHz it runs 0.7% to 1.8% above them. The fit gives the amplitude filter's preset 400 ns of each kick to settle, since the preset amplifier of this revision did not settle within the 160 ns it had before, and the clean-clone sign-off of commit 4f7402f, with the shorter kick, read 3.76%, 3.75% and 2.54%. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
+These are model figures against schematic, allpass extracted (model bench in the clean-clone sign-off of commit 59fe282). The largest errors are at 2 MHz, where the model runs 0.5% to 2.7% under the transistors; at 8 MHz it runs 0.6% to 1.8% above them. The fit gives the amplitude filter's preset 400 ns of each kick to settle, since the preset amplifier of this revision did not settle within the 160 ns it had before, and the clean-clone sign-off of commit 4f7402f, with the shorter kick, read 3.76%, 3.75% and 2.54%. The model's amplitude does not hold at the ends of the ranges either, in line with the tuning rows.
 
 Long records
 ------------
 
 `make model-records` runs the model bench at tt, ss_cold and ff_hot and then sweeps the model over VC from 1.85 V to 3.0 V in both ranges, writing the frequency, the amplitude, the settling time and READY for each point under build/records/. The frequency plot below is drawn from those records. The records are checked against the transistors at the three points of each corner's model bench (the 8 MHz, 5 MHz and 2 MHz settings), and the model's frequency at VC = 1.85 V and 3.0 V is the model's only, since tune holds no steady transistor point there.
 
-The model's frequency and OUTQ amplitude at the end of each record (10 us in the high range, 20 us in the low range; model, development runs of make model-records). An amplitude outside 450 to 550 mV means the model's amplitude loop did not hold that point either.
+The model's frequency and OUTQ amplitude at the end of each record (10 us in the high range, 20 us in the low range; model, development runs of make model-records on commit f913b9a, not run again since, though the amplitude loop and the model's fit have changed after it). An amplitude outside 450 to 550 mV means the model's amplitude loop did not hold that point either.
 
 .. list-table::
    :header-rows: 1
@@ -637,7 +637,7 @@ Each block's shortest bench and run8 ran once at the crossings outside CI on thi
 Open rows
 ---------
 
-The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the clean-clone sign-off of commit 4f7402f (the crossings' from development runs of this revision), and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
+The rows below are not met, and the circuit fails them as stated. Each stands in the pending list with its figure from the clean-clone sign-off of commit 59fe282 (the crossings' from development runs of this revision), and the design notes record the cuts tried against each ("Open rows and their attempts", "Start from power-down and the kit's mismatch").
 
 .. list-table::
    :header-rows: 1
@@ -645,11 +645,11 @@ The rows below are not met, and the circuit fails them as stated. Each stands in
    * - rows
      - state
    * - tuning range (eight tune rows), tune_amplitude_min and _max, tune_agc_overshoot, ready_1mhz, tune_kick_amplitude, tune_q_mean
-     - no tune point is steady; the starts near VC = 3.0 V in the low range run away, Q runs above 550 mV at VC_lo in the high range, and at ss_cold the low range's VC_lo point stops oscillating
+     - only the high range's VC = 3.0 V point (tt and ff_hot) and the low range's (ff_hot) are steady; the starts near VC = 3.0 V in the low range run away, Q runs above 550 mV at VC_lo in the high range, and at ss_cold the low range's VC_lo point stops oscillating
    * - idd_active
-     - 1.319 mA against 1.0 mA; the ICFOAs take 878 uA of it
+     - 1.323 mA against 1.0 mA (1.319 mA before the amplitude loop's last change); the ICFOAs take 881 uA of it
    * - mc8_amplitude_min
-     - 447.6 mV on OUTI in one of 8 mismatch samples (448.3 mV in another), with Q about 8% above I since X1's current is uncancelled
+     - 449.1 mV on OUTI in one of 8 mismatch samples (the others at 451.2 mV or more), with Q about 8% above I since X1's current is uncancelled
    * - allpass_amplitude
      - 442 mV at ff_hot on the extracted allpass (456 mV tt, 474 mV ss_cold), with X1's current uncancelled
    * - ff_wcs_ready, ff_wcs_amp_i, ff_wcs_amp_q (crossings)

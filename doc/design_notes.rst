@@ -289,7 +289,7 @@ Runs that also saved the rectifier's outputs showed what limits the gain: the su
 - With that section, the degeneration at 0.3 MOhm as before: 3.23 and 2.90 us at ff_hot, and the VREF step 12.4% at ss_cold; at 260 kOhm, 3.11 us (seed 19) and 16.5%; at 200 kOhm, 2.74 us and 28.1%; at 180 kOhm, 2.74 us and 33.9%; at 220 kOhm with 0.7 times the ripple capacitor, 2.86 us and 24.6%. At 220 kOhm alone mc8 read 1.15 to 2.86 us at ff_hot (24), 0.89 to 2.05 us at tt and 1.38 to 2.03 us at ss_cold, but run8's VREF step overshot by 25.65% at ss_cold (`signoff sim` of mc8 and run8, development runs), where the same deck at the previous search's VC had read 22.7%.
 - A lighter AGOOD filter still (1 MOhm and 94 fF, then 800 kOhm and 75 fF) gave the same figures within 0.1 us and 1%, so the lag that remains is not AGOOD's.
 
-AGOOD's first section is now 500 kOhm into 0.19 pF, its second as before, and the OTA's degeneration is 0.25 MOhm (about 1.15 times the gain), the most gain that keeps the VREF step within its row at ss_cold with some margin (19.4% on run8's deck at 240 kOhm). The sum then follows the envelope about 130 ns late at tt (fitted with the quarter degeneration). On mc8's deck seeds 19, 18 and 24 at ff_hot settle in 2.99, 2.77 and 2.66 us (development runs), so seed 19, released 135 mV under the balance, meets its row by 10 ns. The loop still has far less gain at ff_hot than at ss_cold (the VREF step overshot by 11.1% against 74.2% with the quarter degeneration), and this circuit does not correct that.
+AGOOD's first section is now 500 kOhm into 0.19 pF, its second as before, and the OTA's degeneration is 0.25 MOhm (about 1.15 times the gain), the most gain that keeps the VREF step within its row at ss_cold with some margin (19.4% on run8's deck at 240 kOhm). The sum then follows the envelope about 130 ns late at tt (fitted with the quarter degeneration). In the clean-clone sign-off of commit 59fe282 mc8 reads 1.25 to 2.99 us at ff_hot over 24 samples released from 159 mV under to 39 mV over the balance (seed 19, 134 mV under, meets its row by 15 ns; seeds 22 and 24, 159 and 154 mV under, settle in 2.65 and 2.66 us), 0.89 to 2.17 us at tt and 1.38 to 2.03 us at ss_cold; run8's VREF step overshoots by 13.5%, 21.3% and 3.5% (tt, ss_cold, ff_hot), and the smallest amplitude at tt is 449.1 mV (sample 1, OUTI) against 447.6 mV before. READY at ff_hot, not a row there, comes 3.08 to 5.12 us after EN over the 24 samples. idd_active reads 1.323 mA against 1.319 mA before, 4 uA more in the ICFOAs, pin buffers and rectifier. The loop still has far less gain at ff_hot than at ss_cold (the VREF step overshot by 11.1% against 74.2% with the quarter degeneration), and this circuit does not correct that.
 
 Open rows and their attempts
 ----------------------------

@@ -45,69 +45,69 @@ This revision takes the fourth cut's servo, kick and amplitude loop into the thi
 
 ## Results
 
-Figures are from the clean-clone sign-off of commit 4f7402f (`bash .ci/run`, which runs `signoff run signoff/allpass.toml` and `signoff run signoff/qosc.toml`), except the model's, which are from development runs of the model bench (`signoff sim signoff/qosc.toml model`) after its fit was mended. That sign-off ended in SIGNOFF FAIL for qosc on model_frequency and the rectifier_reference fault that it guards, both mended since (design notes). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
+Figures are from the clean-clone sign-off of commit 59fe282 (`bash .ci/run`, which runs `signoff run signoff/allpass.toml` and `signoff run signoff/qosc.toml`). The whole-circuit benches simulate every block from its schematic except the allpass, which is extracted from its layout (view "schematic, allpass extracted"); ap8 is the extracted allpass alone. tt is 3.3 V, 27 C, ss_cold 3.0 V, 0 C, ff_hot 3.6 V, 100 C. run8 and run2 ramp the supplies from zero over 0.1 us and raise EN 0.1 us later, with VC at the corner's setting through 10 kOhm, VREF 0.5 V through 2 kOhm and 2 pF on OUTI and OUTQ; their late starts raise EN 20 us after the ramp, and run8's second burst raises EN again 1.5 us after a 4 us burst. Settling is the time from EN until both outputs stay within 10% of their final amplitude.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| EN to READY, 8 MHz | at most 5 us | 3.12 us | 2.96 us | 4.36 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz | at most 3 us | 1.00 us | 1.75 us | 2.40 us | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN 20 us after the supplies (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.87 us (2.94 us) | 2.40 us (4.34 us) | run8 | schematic, allpass extracted | met |
-| settling, 8 MHz, EN again 1.5 us after a 4 us burst (READY in parentheses) | at most 3 us | 0.88 us (3.10 us) | 1.75 us (2.90 us) | 2.40 us (4.30 us) | run8 | schematic, allpass extracted | met |
-| amplitude I / Q, 8 MHz | 450 to 550 mV | 470 / 511 mV | 489 / 503 mV | 473 / 533 mV | run8 | schematic, allpass extracted | met |
-| I/Q phase error, 8 MHz | at most 3 deg | 0.01 deg | 0.98 deg | 0.05 deg | run8 | schematic, allpass extracted | met |
-| THD at the pins (core), 8 MHz | at most 2% | 1.29% (1.29%) | 1.21% (1.25%) | 1.96% (1.42%) | run8 | schematic, allpass extracted | met |
-| AGC overshoot, 5% VREF step | at most 25% | 10.5% | 15.2% | 6.8% | run8 | schematic, allpass extracted | met |
-| frequency after the Vc search | 7.84 to 8.16 MHz | 7.98 MHz | 7.99 MHz | 7.91 MHz | run8 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 511 mV | 549 mV | 526 mV | run8 | schematic, allpass extracted | met |
-| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 16 mV | 10 mV | run8 | schematic, allpass extracted | met |
-| settling, 2 MHz | at most 10 us | 4.50 us | 4.99 us | 2.51 us | run2 | schematic, allpass extracted | met |
-| settling, 2 MHz, EN 20 us after the supplies (READY in parentheses) | at most 10 us | 4.50 us (6.82 us) | 5.00 us (3.10 us) | 2.51 us (4.26 us) | run2 | schematic, allpass extracted | met |
-| amplitude I / Q, 2 MHz | 450 to 550 mV | 467 / 471 mV | 466 / 470 mV | 467 / 476 mV | run2 | schematic, allpass extracted | met |
-| THD at the pins, 2 MHz | at most 2% | 0.87% | 0.62% | 1.29% | run2 | schematic, allpass extracted | met |
-| frequency after the Vc search | 1.96 to 2.04 MHz | 2.000 MHz | 2.003 MHz | 1.992 MHz | run2 | schematic, allpass extracted | met |
-| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 470 mV | 502 mV | 472 mV | run2 | schematic, allpass extracted | met |
-| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 11 mV | 15 mV | run2 | schematic, allpass extracted | met |
-| EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.64 to 4.48 us |  |  | mc8 | schematic, allpass extracted | met |
-| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 447.6 to 544.7 mV |  |  | mc8 | schematic, allpass extracted | missed in samples 8 and 1 (OUTI) |
-| settling, mismatch samples (8 at tt, 3 at each other corner), 8 MHz | at most 3 us | 0.89 to 2.30 us | 1.08 to 2.16 us | 1.25 to 2.74 us | mc8 | schematic, allpass extracted | met |
-| EN to READY and settling, second burst with EN 7 ns into a high CLK phase | at most 5 us and 3 us |  |  | 4.39 us and 2.50 us | second_gates | schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models | met |
-| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 4.05 MHz on 540 to 725 mV | 3.63 MHz on 612 to 767 mV | 4.49 MHz on 546 to 715 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
-| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | 12.61 MHz on 436 to 553 mV | 11.60 MHz on 282 to 604 mV | 11.82 MHz on 485 to 550.3 mV | tune | schematic, allpass extracted | missed: not steady |
-| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.68 MHz on 375 to 599 mV | dies | 0.79 MHz on 410 to 657 mV | tune | schematic, allpass extracted | missed: not steady |
-| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | 3.25 MHz on 423 to 536 mV | 2.92 MHz on 418 to 507 mV | 4.54 MHz on 280 to 536 mV | tune | schematic, allpass extracted | missed: not steady |
-| EN to READY at the low end of the low range | at most 20 us | 14.1 us | none | 14.8 us | tune | schematic, allpass extracted | missed at ss_cold |
+| EN to READY, 8 MHz | at most 5 us | 3.40 us | 3.20 us | 4.32 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz | at most 3 us | 1.00 us | 0.88 us | 2.27 us | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN 20 us after the supplies (READY in parentheses) | at most 3 us | 0.87 us (3.38 us) | 0.88 us (3.18 us) | 2.27 us (4.30 us) | run8 | schematic, allpass extracted | met |
+| settling, 8 MHz, EN again 1.5 us after a 4 us burst (READY in parentheses) | at most 3 us | 0.87 us (3.38 us) | 0.88 us (3.14 us) | 2.27 us (4.30 us) | run8 | schematic, allpass extracted | met |
+| amplitude I / Q, 8 MHz | 450 to 550 mV | 470 / 510 mV | 475 / 492 mV | 472 / 532 mV | run8 | schematic, allpass extracted | met |
+| I/Q phase error, 8 MHz | at most 3 deg | 0.01 deg | 0.93 deg | 0.04 deg | run8 | schematic, allpass extracted | met |
+| THD at the pins (core), 8 MHz | at most 2% | 1.28% (1.27%) | 1.13% (1.20%) | 1.96% (1.41%) | run8 | schematic, allpass extracted | met |
+| AGC overshoot, 5% VREF step | at most 25% | 13.5% | 21.3% | 3.5% | run8 | schematic, allpass extracted | met |
+| frequency after the Vc search | 7.84 to 8.16 MHz | 8.01 MHz | 7.97 MHz | 7.95 MHz | run8 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 8 MHz (project) | at most 600 mV | 505 mV | 507 mV | 518 mV | run8 | schematic, allpass extracted | met |
+| Q's mean from VCM, 8 MHz (project) | at most 50 mV | 11 mV | 16 mV | 11 mV | run8 | schematic, allpass extracted | met |
+| settling, 2 MHz | at most 10 us | 4.01 us | 4.01 us | 2.51 us | run2 | schematic, allpass extracted | met |
+| settling, 2 MHz, EN 20 us after the supplies (READY in parentheses) | at most 10 us | 4.01 us (6.58 us) | 4.01 us (6.70 us) | 2.51 us (4.26 us) | run2 | schematic, allpass extracted | met |
+| amplitude I / Q, 2 MHz | 450 to 550 mV | 464 / 469 mV | 461 / 463 mV | 467 / 476 mV | run2 | schematic, allpass extracted | met |
+| THD at the pins, 2 MHz | at most 2% | 0.92% | 0.70% | 1.30% | run2 | schematic, allpass extracted | met |
+| frequency after the Vc search | 1.96 to 2.04 MHz | 1.996 MHz | 1.995 MHz | 1.992 MHz | run2 | schematic, allpass extracted | met |
+| largest amplitude after kick, core, 2 MHz (project) | at most 600 mV | 468 mV | 494 mV | 471 mV | run2 | schematic, allpass extracted | met |
+| Q's mean from VCM, 2 MHz (project) | at most 50 mV | 9 mV | 10 mV | 15 mV | run2 | schematic, allpass extracted | met |
+| EN to READY, 8 mismatch samples, 8 MHz | at most 5 us | 2.76 to 4.36 us |  |  | mc8 | schematic, allpass extracted | met |
+| amplitude of OUTI and OUTQ, 8 mismatch samples | 450 to 550 mV | 449.1 to 542.9 mV |  |  | mc8 | schematic, allpass extracted | missed in sample 1 (OUTI) |
+| settling, mismatch samples (8 at tt, 3 at ss_cold, 24 at ff_hot), 8 MHz | at most 3 us | 0.89 to 2.17 us | 1.38 to 2.03 us | 1.25 to 2.99 us | mc8 | schematic, allpass extracted | met |
+| EN to READY and settling, second burst with EN 7 ns into a high CLK phase | at most 5 us and 3 us |  |  | 4.31 us and 2.25 us | second_gates | schematic, allpass extracted, sequencer as its routed netlist on the kit's zero-delay cell models | met |
+| high range at VC_lo = 1.85 V | at most 4 (tt) / 6 MHz | 3.88 MHz on 520 to 707 mV | 3.19 MHz on 575 to 747 mV | 4.33 MHz on 519 to 705 mV | tune | schematic, allpass extracted | missed: not steady, Q above 550 mV |
+| high range at VC = 3.0 V | at least 12 (tt) / 10 MHz | 12.59 MHz on 484 to 528 mV | 11.54 MHz on 210 to 644 mV | 11.81 MHz on 493 to 528 mV | tune | schematic, allpass extracted | missed at ss_cold: not steady |
+| low range at VC_lo | at most 1 (tt) / 1.5 MHz | 0.65 MHz on 456 to 557 mV | dies | 0.76 MHz on 465 to 583 mV | tune | schematic, allpass extracted | missed: not steady |
+| low range at VC = 3.0 V | at least 3 (tt) / 2.5 MHz | 3.21 MHz on 431 to 512 mV | 2.91 MHz on 430 to 491 mV | 3.01 MHz on 476 to 543 mV | tune | schematic, allpass extracted | missed at tt and ss_cold: not steady |
+| EN to READY at the low end of the low range | at most 20 us | 12.6 us | none | 9.5 us | tune | schematic, allpass extracted | missed at ss_cold |
 | I/Q phase sigma, open loop | at most 1 deg | 0.36 deg (30 samples) |  |  | phase_ac | schematic | met |
 | rectifier amplitude, every sample | 450 to 550 mV | 479 to 530 mV (30 samples) |  |  | rect | schematic | met |
-| active current, VC = 3.0 V | at most 1.0 mA | 1.319 mA |  |  | active | schematic, allpass extracted | missed |
+| active current, VC = 3.0 V | at most 1.0 mA | 1.323 mA |  |  | active | schematic, allpass extracted | missed |
 | powered down, CLK running or stopped | at most 2 uA |  |  | 1.76 uA | pd | schematic, allpass extracted, sequencer as routed cells | met |
 | ICFOA peaking, loop loads | at most 1 dB | 0.27 dB | 0.89 dB | 0.96 dB | stab | schematic | met |
 | bias start-up | at most 0.3 us | 0.061 us | 0.047 us | 0.076 us | startup | schematic | met |
 | sequencer reset, unknown outputs | 0 | 0 |  |  | seq | RTL | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  | seq | RTL and model | met |
 | kick on the 19th CLK edge after EN for 4 cycles, EN anywhere in a CLK period, misses | 0 | 0 and 0 |  |  | seq | RTL, and routed netlist on the kit's zero-delay cell models | met |
-| model frequency against the transistors, 8 and 2 MHz | at most 3% | 2.50% | 1.21% | 2.73% | model | model against schematic, allpass extracted | met |
+| model frequency against the transistors, 8 and 2 MHz | at most 3% | 2.12% | 0.59% | 2.74% | model | model against schematic, allpass extracted | met |
 | route violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 19.51 ns, 0.114 ns |  |  | flow | routed standard cells, 5% derate | met |
 | phase noise at 1 MHz from 8 MHz (stretch) | at most -100 dBc/Hz | -108.9 dBc/Hz |  |  | pn | Leeson estimate from .noise, schematic, allpass extracted | met |
-| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.88 %/V | 0.99 %/V | 0.89 %/V | push | schematic, allpass extracted | met |
+| frequency pushing, VDDA 3.0 to 3.6 V (stretch) | at most 1 %/V | 0.91 %/V | 1.01 %/V | 0.90 %/V | push | schematic, allpass extracted | missed at ss_cold (a stretch row, which gates nothing) |
 | allpass I, Q at 500 mV and 8 MHz | 450 to 550 mV | 456 mV | 474 mV | 442 mV | ap8 | extracted | missed at ff_hot |
 
-The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. In that sign-off the main transient of run8 took 739, 708 and 696 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 690, 666 and 571 s, with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient, and the model bench took 916, 1009 and 864 s a corner (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
+The whole-circuit transient decks and the model's block runs use ngspice's KLU solver. In that sign-off the main transient of run8 took 667, 613 and 643 s of ngspice's transient analysis time on one thread (tran_s, tt, ss_cold, ff_hot) and run2's 681, 696 and 638 s, with up to 20 other simulations sharing the 8 cores, over the 5-minute aim for one whole-circuit transient, and the model bench took 867, 927 and 810 s a corner (model's wall_s). The model's figures are labelled model, and the transistor runs it compares with use the model's own VC for 8 MHz and 2 MHz. push runs at the VC that the open-loop AC search gives for 8 MHz, and its window still sees the amplitude settling, so its figures are good to about 1.5 %/V. At tt two tune runs at VC = 3.0 V stop with "timestep too small" after their starts run away, so tune gives no figure of those points, nor any figure taken over every point. mc8 runs 8 fixed-seed mismatch samples at tt with VC fixed at run8's tt setting (2.352 V). ap8 reads the allpass once the servo has held I's mean within 10 mV of VCM, 5.6 us after kick. The clean-clone CI time is given under "Set-up and use".
 
 ## Supply current by block
 
-The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, clean-clone sign-off of commit 4f7402f). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
+The active bench puts every block of the top netlist on its own VDDA branch and prints each branch's current (tt, VC = 3.0 V, high range, 3 to 4 us after EN, schematic with the allpass extracted, clean-clone sign-off of commit 59fe282). The sequencer is co-simulated RTL in this bench, so its cells draw no current; VDDD gives 0.27 uA to the level shifters.
 
 | block | measured, uA | budget, uA |
 |---|---|---|
-| allpass (ICFOA+ with its W buffer) | 382.7 | 250 |
-| integrator (ICFOA- with its W buffer) | 495.1 | 300 |
-| pin buffers, OUTI and OUTQ | 97.4 and 97.2 | 160 |
-| rectifier and replica | 69.5 | 60 |
+| allpass (ICFOA+ with its W buffer) | 383.3 | 250 |
+| integrator (ICFOA- with its W buffer) | 497.2 | 300 |
+| pin buffers, OUTI and OUTQ | 97.9 and 97.7 | 160 |
+| rectifier and replica | 69.9 | 60 |
 | agc, agood and servo | 13.9, 22.7 and 39.6 | 30 |
 | bias and VCM | 100.9 | 30 |
 | level shifters | under 0.02 | |
 | sequencer (VDDD) | not simulated as cells here | 20 |
-| total (limit 1000) | 1319 | 850 |
+| total (limit 1000) | 1323 | 850 |
 
 ## Drawn allpass
 
